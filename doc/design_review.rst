@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed once before any circuit existed, by reviewers who had only the
+specification and the plan. Each finding below was shown with a concrete case, and the plan was
+changed to fix it. A second set of cases from a reading of the plan and the specification
+follows as C1. The last column names the bench, row or run that covers the finding and what it
+gave in the latest run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - slow_cold, V_OC 1.3 V, VSTO 0.6 V: with SW2 at 20 uA the cell takes 27 to 30 ms to fall
+       from V_OC to the window after MC, which adds 2.5% to the mean
+     - serious
+     - SW2 limits its own current to 50 to 200 uA, so the fall takes 10 ms or less
+     - pswitch bench rows sw2_sat and sw2_low; system bench figure fall_ms (row fall_after_mc)
+   * - R2
+     - RUN rose when MC fell, before P2, so the comparators read the unshared plate and the
+       cell waited near V_OC (+1.9% in divide-by-8)
+     - serious
+     - P1 falls, P2 rises, then MC falls and RUN rises; SW2 conducts only while Q, RUN and P2
+     - sequencer bench (run_before_p2, mc_after_p2_us); system bench p1p2_gap_us and
+       mc_after_p2_us
+   * - R3
+     - slow_cold, V_OC 0.9 V: S2 with minimum-width long devices takes 22 to 190 ms to share
+     - serious
+     - S2 is sized to conduct (5/0.5 um or more)
+     - sampler bench figure share_settle_ms (row share_settle)
+   * - R4
+     - fast_hot, V_OC 1.3 V, dark start: the first sample after the detector's release came
+       from a cell 2.6 to 7% low
+     - serious
+     - VD passes two flip-flops, and the first MC after a reset lasts ten clocks
+     - system and startup benches, figure first_vh_err_pct; sequencer bench mc_clocks_first
+   * - R5
+     - symmetric comparator hysteresis put the rising trip over 0.64 V at 70 C, or the falling
+       trip above the tracking floor at fast_hot, V_OC 0.9 V
+     - serious
+     - the hysteresis is in the divider (tap 1/6 to about 1/5.2), falling trip 0.87 of the
+       rising one; bias ready by 0.50 V
+     - detector bench rows detector_rise, detector_hysteresis, fall_v and vd_glitches;
+       bias_start row bias_startup; system bench vcell_min_v and vd_falls
+   * - R6
+     - DIV8 used unsynchronised could load a count that gives P1 with one clock of MC or less
+     - minor
+     - DIV8 passes two flip-flops and takes effect at count 0
+     - rtl/sequencer.sv; the self-checking logic bench that toggles DIV8 at every count is not
+       built yet (pending)
+   * - R7
+     - the HV input pair at W/L 100 left 90 mV of tail at slow_cold, V_OC 0.9 V
+     - minor
+     - W/L of 300 or more, gate capacitance counted in the plate budget
+     - wcmp bench figure tail_mv (row wcmp_tail)
+   * - R8
+     - the V_M,ref budget's arithmetic for the cell load and the capacitor mismatch was off
+     - minor
+     - budget corrected
+     - sampler bench at fast_hot, V_OC 1.3 V, from the bottom of an undershoot with a 250 nA load
+   * - R9
+     - the hold-leakage bound ignored the undershoot and cap_bcs
+     - minor
+     - budget corrected to 141 fA
+     - sampler_leak bench, three points, row hold_leakage
+   * - R10
+     - the stretch row of 98% tracking efficiency cannot be met with the bench's cell
+     - minor
+     - none; the row stays printed and unmet
+     - the model, not built yet (pending)
+   * - R11
+     - the long whole-circuit runs queued behind about 165 short ones
+     - minor
+     - the limits file lists the whole-circuit rows first
+     - signoff run order
+   * - C1
+     - V_OC 1.3 V, VSTO 0.6 V, the light goes off as MC starts: VH lands at 0.57 V, SW2 stays
+       on and the storage feeds the dark cell
+     - serious
+     - SW2 conducts only while VCELL is above VSTO, by a nanoampere comparison that overrides Q
+     - pswitch bench figure reverse_na (row sw2_reverse)
