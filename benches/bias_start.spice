@@ -7,7 +7,7 @@
 .subckt rampcase tramp=10u
 vsup sup 0 pwl(0 0 {tramp} {vdd})
 rsup sup vdd 1
-ccell vdd 0 1u
+ccell vdd 0 10n
 vbias vdd vddb 0
 xbias vddb nb pb isw 0 bias
 
@@ -26,6 +26,9 @@ xcmpl vdd vdd vdd clrl 0 nb pb 0 wcmp
 xfast rampcase tramp=10u
 xslow rampcase tramp=100m
 
+* Nanoampere currents on femtofarad nodes: with the default tolerances of 1 pA and 10 fC the
+* step stalls where the outputs switch, or a latch flips within one long step.
+.option abstol=1e-14 chgtol=1e-18
 .tran 1u 130m 0 200u
 
 .control

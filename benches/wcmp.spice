@@ -8,7 +8,7 @@
 .subckt window vh=0.6
 vsup sup 0 pwl(0 0 0.1m {vh + 5m} 2m {vh + 5m} 4.5m {vh + 30m} 5m {vh + 30m} 5.25m {vh - 20m} 5.5m {vh - 20m})
 rsup sup vdd 10
-ccell vdd 0 1u
+ccell vdd 0 10n
 vbias vdd vddb 0
 vcmp vdd vddc 0
 xbias vddb nb pb isw 0 bias
@@ -64,6 +64,9 @@ xqload qload q vdd 0 sg13g2_inv_1
 xa window vh=0.60
 xb window vh=0.62
 
+* Nanoampere currents on femtofarad nodes: with the default tolerances of 1 pA and 10 fC the
+* step stalls where the outputs switch, or a latch flips within one long step.
+.option abstol=1e-14 chgtol=1e-18
 .tran 1u 5.5m
 
 .control

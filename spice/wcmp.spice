@@ -22,10 +22,13 @@ xbclr NBB BOOSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xbd NBB NBB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xbt T NBB VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* second stage, a quarter of the load current in both modes so that it stays balanced
+* second stage, a quarter of the load current in both modes so that it stays balanced. While
+* OUT is high the switched part is off, which holds the decision when Q drops the boost.
 xsrc Y A VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsnk Y NB VSS VSS sg13_hv_nmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
-xsnkb Y NBB VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xsnk Y NB VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsnks Y Z YS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsnkh YS NB VSS VSS sg13_hv_nmos w=11u l=2u as=3.74p ad=3.74p ps=22.68u pd=22.68u
+xsnkb YS NBB VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * output buffer
 xi1n Z Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
