@@ -7,7 +7,6 @@
 .subckt rampcase tramp=10u
 vsup sup 0 pwl(0 0 {tramp} {vdd})
 rsup sup vdd 1
-ccell vdd 0 10n
 vbias vdd vddb 0
 xbias vddb nb pb isw 0 bias
 

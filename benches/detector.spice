@@ -8,7 +8,6 @@
 .param tdown = {thold + (vdd - 0.3)}
 vsup sup 0 pwl(0 0 {tup} {vdd} {thold} {vdd} {tdown} 0.3 {tdown + 20m} 0.3)
 rsup sup vdd 100
-cvdd vdd 0 10n
 vib vdd vddb 0
 vid vdd vddd 0
 
@@ -29,7 +28,7 @@ xload3 vdl3 vd vdd 0 sg13g2_inv_1
 * Nanoampere currents on femtofarad nodes: with the default tolerances of 1 pA and 10 fC the
 * step stalls where the outputs switch, or a latch flips within one long step.
 .option abstol=1e-14 chgtol=1e-18
-.tran 10u {tdown + 20m} 0 50u
+.tran 10u {tdown + 20m} 0 20u
 
 .control
 save v(vdd) v(vd) i(vib) i(vid)
