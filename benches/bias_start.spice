@@ -7,6 +7,7 @@
 .subckt rampcase tramp=10u
 vsup sup 0 pwl(0 0 {tramp} {vdd})
 rsup sup vdd 1
+cdec vdd 0 100p
 vbias vdd vddb 0
 xbias vddb nb pb isw 0 bias
 

@@ -8,6 +8,7 @@
 .subckt window vh=0.6
 vsup sup 0 pwl(0 0 0.1m {vh + 5m} 2m {vh + 5m} 4.5m {vh + 30m} 5m {vh + 30m} 5.25m {vh - 20m} 5.5m {vh - 20m})
 rsup sup vdd 10
+cdec vdd 0 100p
 vbias vdd vddb 0
 vcmp vdd vddc 0
 xbias vddb nb pb isw 0 bias
