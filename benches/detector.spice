@@ -7,7 +7,7 @@
 .param thold = {tup + 20m}
 .param tdown = {thold + (vdd - 0.3)}
 vsup sup 0 pwl(0 0 {tup} {vdd} {thold} {vdd} {tdown} 0.3 {tdown + 20m} 0.3)
-rsup sup vdd 100
+rsup sup vdd 1
 cdec vdd 0 100p
 vib vdd vddb 0
 vid vdd vddd 0

@@ -7,7 +7,7 @@ femtofarads. With 50 us steps the simulator met that fold in one step and could 
 a large decoupling capacitor on VDD made the current convergence test on that node unreachable
 once the step had collapsed.
 
-The bench now feeds VDD through 100 ohm with 100 pF of decoupling, which keeps the switching
+The bench now feeds VDD through 1 ohm with 100 pF of decoupling, which keeps the switching
 current of VD off the divider, tightens the
 absolute current and charge tolerances (1e-14 A, 1e-18 C) and limits the step to 20 us. All 30
 mismatch runs (10 at each corner) and the three nominal runs complete.
