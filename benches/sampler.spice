@@ -27,33 +27,35 @@ xstring VDD T985 T970 0 wstring
 xsampler VDD T985 P1 P2 VH 0 sampler
 .ic v(VH)={vmref} v(xsampler.plate3)={vmref} v(xsampler.mid2)={vmref}
 
-* Input pairs of CMP_H (T970 against VH) and CMP_L (VH against VDD), 10 nA tails. Each gate on
-* VH hangs from a zero-volt source. With an OSDI gate straight on the node of the MIM units,
-* ngspice loses about 9 pA from VH in some runs (tt, 0.9 V) whatever the tolerances or the
-* integration method; through the source the charge is kept.
-vgate_h VH gate_h 0
-xcmph_inn VDD gate_h tail_h 0 sg13_hv_nmos w=150u l=0.5u as=51p ad=51p ps=300.7u pd=300.7u
+* input pairs of CMP_H (T970 against VH) and CMP_L (VH against VDD), 10 nA tails
+xcmph_inn VDD VH tail_h 0 sg13_hv_nmos w=150u l=0.5u as=51p ad=51p ps=300.7u pd=300.7u
 xcmph_inp VDD T970 tail_h 0 sg13_hv_nmos w=150u l=0.5u as=51p ad=51p ps=300.7u pd=300.7u
 itail_h tail_h 0 10n
-vgate_l VH gate_l 0
-xcmpl_inp VDD gate_l tail_l 0 sg13_hv_nmos w=150u l=0.5u as=51p ad=51p ps=300.7u pd=300.7u
+xcmpl_inp VDD VH tail_l 0 sg13_hv_nmos w=150u l=0.5u as=51p ad=51p ps=300.7u pd=300.7u
 xcmpl_inn VDD VDD tail_l 0 sg13_hv_nmos w=150u l=0.5u as=51p ad=51p ps=300.7u pd=300.7u
 itail_l tail_l 0 10n
 .ic v(tail_h)={vmref - 0.4} v(tail_l)={vmref - 0.4}
 
-* P1 in the fifth clock, P2 low around it, each through a kit inverter pair
+* P1 in the fifth clock, P2 low around it, each through a kit inverter pair. The wire loads on
+* the driver inputs also matter to the solver: with only a gate on a 10 kohm node, some runs
+* stop with a time step too small as the first inverter switches.
 vp1 p1_level 0 pwl(0 0 {p1_rise} 0 {p1_rise + edge} {voc} {p1_fall} {voc} {p1_fall + edge} 0)
 rp1 p1_level p1_in 10k
+xwire_p1 p1_in 0 cparasitic c=10f
 xp1a p1_mid p1_in VDD 0 sg13g2_inv_1
 xp1b P1 p1_mid VDD 0 sg13g2_inv_1
 vp2 p2_level 0 pwl(0 {voc} {p1_rise - gap - edge} {voc} {p1_rise - gap} 0 {p2_rise} 0 {p2_rise + edge} {voc})
 rp2 p2_level p2_in 10k
+xwire_p2 p2_in 0 cparasitic c=10f
 xp2a p2_mid p2_in VDD 0 sg13g2_inv_1
 xp2b P2 p2_mid VDD 0 sg13g2_inv_1
+
+* logic threshold for the timing measures
 bhalf half 0 v = v(VDD) / 2
 
 * Two ms after P2 a 2.5 kohm load pulls the cell back to about 0.7 V_OC, as SW2 would. The
-* delay lets the share finish before the comparator inputs start to move with VDD.
+* delay lets the share finish before the comparator inputs start to move with VDD. The cell
+* gives about 8.8 uA to the load at 0.7 V_OC.
 .param pull_to = {0.7 * voc - 2.5k * 8.8u}
 bpull VDD 0 i = {max(v(VDD) - pull_to, 0) / 2.5k} * min(max((time - {pull_start}) / 10u, 0), 1)
 
@@ -62,10 +64,11 @@ bpull VDD 0 i = {max(v(VDD) - pull_to, 0) / 2.5k} * min(max((time - {pull_start}
 .csparam pull_start = {pull_start}
 .csparam measure_at = {measure_at}
 
-* The held node floats on 40 pF for the whole run. At a reltol of 1e-4 the error that each
-* Newton solve leaves on it adds up to millivolts over the hold, and the run can stop at a P1
-* or P2 edge with a time step too small.
-.option reltol=1e-5
+* The held node floats on 40 pF for the whole run. With the default sparse solver some runs
+* (tt, 0.9 V, and a mismatch sample) lose about 9 pA from it whatever the tolerances or the
+* integration method, several millivolts over a hold; KLU keeps the charge. At a reltol of 1e-4
+* the error that each Newton solve leaves on the node also adds up to millivolts.
+.option reltol=1e-5 klu
 
 .control
 run

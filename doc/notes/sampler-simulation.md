@@ -1,13 +1,15 @@
 # Sampler: simulation traps on the held node
 
-The held node is 40 pF with femtoamperes of leakage, and four things went wrong while its
+The held node is 40 pF with femtoamperes of leakage, and five things went wrong while its
 benches were brought up. Each is handled in the benches as described.
 
 | Symptom | Cause | What the bench does |
 |---|---|---|
 | The zero-volt source on VH read 3 to 22 fA at tt, changing with gmin and tolerances | The MIM model's 55 mohm series resistors and S2's on-resistance sit inside the held net at 0.6 to 0.9 V, so rounding in the solve shows up as tens of femtoamperes | sampler_leak puts node 0 on the held node (VSS at -vmref). The reading then moves by less than 1e-4 fA with gmin and matches the sum of the device currents (checked by hand at fast_hot) |
 | One point of sampler_leak read -40 fA at tt, 0.9 V | The operating point settled with S2's driver chain in the wrong state | `.nodeset` puts the drivers and middle nodes in the hold state |
-| VH drifted by several millivolts through the hold in the transient bench | At reltol 1e-4 each Newton solve leaves an error on the floating node, and the run could stop at a P1 or P2 edge with a time step too small on the cell node | reltol 1e-5 in the deck; 1e-6 gives the same figures |
-| In some runs (tt, 0.9 V) about 9 pA left VH whatever the tolerances or integration method | It appeared only with an OSDI gate connected straight to the node of the MIM units; no device current accounts for it | Each comparator gate hangs from a zero-volt source; the held value then agrees with the other checks |
+| VH drifted by millivolts through the hold at reltol 1e-4 (tt, 1.3 V) | The Newton error left on the floating node at each step | reltol 1e-5 in the deck; 1e-6 gives the same figures |
+| In some runs (tt, 0.9 V, and one mismatch sample) about 9 pA left VH whatever the tolerances or the integration method, and vmref_err_pct read -0.91% instead of -0.26% | The default sparse solver: the same deck with KLU keeps the charge, and no device current accounts for the loss | `.option klu` in the deck |
+| Some runs stopped with a time step too small on the cell node as the first bench inverter switched | The inverter input was a bare gate on a 10 kohm node | A 10 fF wire load (the kit's cparasitic) on each driver input |
 
-The last one will also affect the system bench, where the comparators sit straight on VH.
+The sparse-solver loss can hit any long transient with the MIM array on a floating node, the
+system and startup benches included.
