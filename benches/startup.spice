@@ -1,7 +1,8 @@
 * magvoc start-up from a dark cell, light stepped on at 1 ms
 .include magvoc_fixture.spice
 
-.tran 20u 0.75 0 200u uic
+.option method=trap abstol=1e-14 chgtol=1e-18
+.tran 100p 0.75 0 200u uic
 
 .control
 run

@@ -1,7 +1,8 @@
 * magvoc whole circuit in divide-by-8 from a dark cell
 .include magvoc_fixture.spice
 
-.tran 20u 1.0 0 200u uic
+.option method=trap abstol=1e-14 chgtol=1e-18
+.tran 100p 1.0 0 200u uic
 
 .control
 run
