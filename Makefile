@@ -1,0 +1,36 @@
+# magvoc: synthesis of the sequencer, the project's tests and the whole-circuit run
+
+PDK_ROOT ?= /opt/pdk
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+RTL_DIR := build/rtl
+CONFIG := signoff/magvoc.toml
+
+.PHONY: all setup rtl test signoff clean
+
+# whole circuit at tt, V_OC 1.1 V, printing its figures
+all: setup rtl
+	signoff sim $(CONFIG) system --corner tt --at vdd=1.1 -j 1
+
+setup:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+rtl: $(RTL_DIR)/sequencer.spice
+
+# abc writes its scratch files under TMPDIR
+$(RTL_DIR)/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
+	mkdir -p $(RTL_DIR)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT_DIR=$(RTL_DIR) yosys -q -l $(RTL_DIR)/synth.log -c scripts/synth.tcl
+
+$(RTL_DIR)/sequencer.spice: $(RTL_DIR)/sequencer.v scripts/netlist.py
+	python3 scripts/netlist.py $< $(CELL_SPICE) $@ --top sequencer
+
+test: setup
+	python3 -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
