@@ -20,10 +20,8 @@ vstore vstore 0 {vsto}
 
 * 50 Hz clock from a source that runs on the cell node, through a kit inverter
 * The edges at the flip-flops must stay near a nanosecond: a slow edge lets the
-* kit flip-flops race through both latches. The source steps in 100 ps so that its
-* breakpoint is passed before the inverter switches. With a 1 ns step the breakpoint
-* fell on the flip-flops' switching and the run stopped at a clock edge.
-vphase phase 0 pulse(0 1 10m 100p 100p 10m 20m)
+* kit flip-flops race through both latches.
+vphase phase 0 pulse(0 1 10m 1n 1n 10m 20m)
 bclock clockin 0 v = v(vdd) * v(phase)
 xclock clk clockin vdd 0 sg13g2_inv_1
 

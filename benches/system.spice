@@ -9,9 +9,12 @@ run
 meas tran voc find v(voc) at=1m
 
 * samples: P1 falls at the end of the last MC clock
-meas tran t_sample1 when v(xdut.p1)=v(half) fall=1
-meas tran t_sample2 when v(xdut.p1)=v(half) fall=2
-meas tran t_sample3 when v(xdut.p1)=v(half) fall=3
+* Counted from the release by VD: while the cell is still dark, P1 and half are a few
+* microvolts apart and the crossing test fires on that (P1 "fell" at 3 us).
+meas tran t_release when v(xdut.vd)=0.3 rise=1
+meas tran t_sample1 when v(xdut.p1)=v(half) fall=1 from=$&t_release
+meas tran t_sample2 when v(xdut.p1)=v(half) fall=2 from=$&t_release
+meas tran t_sample3 when v(xdut.p1)=v(half) fall=3 from=$&t_release
 let t_end = t_sample1 + 0.64
 meas tran t_p2rise1 when v(xdut.p2)=v(half) rise=1 from=$&t_sample1
 meas tran t_mcfall1 when v(xdut.mc)=v(half) fall=1 from=$&t_sample1

@@ -43,14 +43,14 @@ breakpoint, where ngspice restarts with a first-order step of a tenth of the las
 fails two or three times on that step. The step after the breakpoint gets shorter with each edge as
 the cell node charges, until one edge does not recover.
 
-## Fix
+## What was tried
 
-The fixture's clock source now steps in 100 ps. The kit inverter still makes the edge that the
-flip-flops see (about 0.5 ns at 1.1 V), but the source's breakpoint is passed before the inverter
-switches, so the flip-flops switch on steps that follow the edge smoothly. In
-clock_edge_abort.spice this takes the shortest step at the clock edges from 1e-14 s to about
-1e-13 s, and the run completes. The margin is still not large, so a sequencer that does not switch
-fifteen flip-flops on one edge is worth having for its own sake.
+A clock source that steps in 100 ps puts the breakpoint before the inverter switches, while the
+kit inverter still makes the edge that the flip-flops see. In clock_edge_abort.spice this takes
+the shortest step at the clock edges from 1e-14 s to about 1e-13 s and the run completes. In the
+whole circuit (with rshunt 1e12 so that it passes the trip) it still stops at 150.000 ms, so the
+fixture keeps its 1 ns step for now. The breakpoint explains part of the margin lost at each
+edge but not all of it.
 
 A sequencer whose registers are kit latches (sg13g2_dlhrq_1 and sg13g2_dllrq_1) on two
 non-overlapping phases made from CLK is meant to remove the racing paths at the edge. The phases can be
