@@ -7,7 +7,10 @@
 .control
 run
 meas tran voc find v(voc) at=1m
-meas tran t_sample1 when v(xdut.p1)=v(half) fall=1
+* The first sample is counted from the release by VD: while the cell is still dark, P1 and
+* half are a few microvolts apart and the crossing test fires on that.
+meas tran t_release when v(xdut.vd)=0.3 rise=1
+meas tran t_sample1 when v(xdut.p1)=v(half) fall=1 from=$&t_release
 let first_sample_periods = (t_sample1 - 1m) / 0.32
 echo "first_sample_periods = $&first_sample_periods"
 meas tran t_mcfall1 when v(xdut.mc)=v(half) fall=1 from=$&t_sample1
