@@ -45,6 +45,9 @@ the sequencer's outputs held at their reset levels by 0 V sources (a diagnostic 
 | system | xmu 0.49 | stops at 62.184 ms |
 | system | xmu 0.49, trtol 1 | stops at 62.244 ms |
 | system | rshunt 1e12 | passes the trip, stops at 150.000 ms |
+| system | rshunt 1e12, clock source ramp 100 ps | passes the trip, stops at 150.000 ms |
+| system | rshunt 1e12, xmu 0.49, clock source ramp 100 ps | stops at 62.317 ms |
+| system | xmu 0.49, clock source ramp 100 ps | stops at 62.284 ms |
 | system | no power switch | stops at 62.124 ms |
 | no sequencer | none | stops at 47.637 ms |
 | no sequencer | rshunt 1e12 | runs to 200 ms |
