@@ -13,14 +13,13 @@ The MOSFETs (PSP 103) and the kit resistors (r3_cmc) are OSDI models. PSP has no
 limiting, so a Newton iteration that starts far from the answer can throw some nodes to
 unphysical voltages. In the failing runs the log then shows the r3_cmc warning "V(i1,c) voltage
 is greater than specified by vmax" on the detector's divider units, which sit on megohm nodes.
-A few iterations later the model outputs overflow and the solution is NaN.
+A few iterations later the solution is NaN.
 
 When a time point fails, ngspice cuts the step by eight and tries again. In these runs every
 retry is NaN as well, down to the 2.5e-16 s limit, so the failed iteration leaves something behind
 that the retry does not reset. The OSDI load takes its starting voltages from the previous
 iterate (`CKTrhsOld`) and keeps its limiting state in the same state vector that it writes on
-every iteration, and neither is put back to the last accepted point when the step is cut. We did
-not find which of the two carries the NaN. Either way a run never recovers once one iteration has
+every iteration. We did not confirm which of the two carries the NaN into the retry. Either way a run never recovers once one iteration has
 gone astray, which is why the step in the message is always 2.5e-16 s.
 
 The first bad iteration comes where a regenerative node folds over (a comparator or the
