@@ -21,33 +21,40 @@ gave in the latest run.
        from V_OC to the window after MC, which adds 2.5% to the mean
      - serious
      - SW2 limits its own current to 50 to 200 uA, so the fall takes 10 ms or less
-     - pswitch bench rows sw2_sat and sw2_low; system bench figure fall_ms (row fall_after_mc)
+     - pswitch bench rows sw2_sat and sw2_low, met at every corner (128 to 147 uA, 29.4 uA at
+       20 mV); system bench figure fall_ms (row fall_after_mc), not measured because the
+       whole-circuit transient stops before the first sample
    * - R2
      - RUN rose when MC fell, before P2, so the comparators read the unshared plate and the
        cell waited near V_OC (+1.9% in divide-by-8)
      - serious
      - P1 falls, P2 rises, then MC falls and RUN rises; SW2 conducts only while Q, RUN and P2
-     - sequencer bench (run_before_p2, mc_after_p2_us); system bench p1p2_gap_us and
-       mc_after_p2_us
+     - rtl/sequencer.sv orders the gates; sequencer bench run_before_p2 is 0 at tt, and its
+       slow_cold and fast_hot runs stop at a clock edge; system bench p1p2_gap_us and
+       mc_after_p2_us not measured yet
    * - R3
      - slow_cold, V_OC 0.9 V: S2 with minimum-width long devices takes 22 to 190 ms to share
      - serious
      - S2 is sized to conduct (5/0.5 um or more)
-     - sampler bench figure share_settle_ms (row share_settle)
+     - sampler bench figure share_settle_ms (row share_settle): 0.593 ms at slow_cold, V_OC
+       0.9 V, with S2 at 10/0.5 um
    * - R4
      - fast_hot, V_OC 1.3 V, dark start: the first sample after the detector's release came
        from a cell 2.6 to 7% low
      - serious
      - VD passes two flip-flops, and the first MC after a reset lasts ten clocks
-     - system and startup benches, figure first_vh_err_pct; sequencer bench mc_clocks_first
+     - rtl/sequencer.sv (ten MC clocks, checked in an Icarus run of the RTL and of the
+       synthesised netlist); on transistors the sequencer bench gives 3 at tt, so the row
+       sequencer_first_mc is open; system and startup first_vh_err_pct not measured yet
    * - R5
      - symmetric comparator hysteresis put the rising trip over 0.64 V at 70 C, or the falling
        trip above the tracking floor at fast_hot, V_OC 0.9 V
      - serious
      - the hysteresis is in the divider (tap 1/6 to about 1/5.2), falling trip 0.87 of the
        rising one; bias ready by 0.50 V
-     - detector bench rows detector_rise, detector_hysteresis, fall_v and vd_glitches;
-       bias_start row bias_startup; system bench vcell_min_v and vd_falls
+     - detector bench: rise 0.584 to 0.614 V, fall 0.502 to 0.529 V, hysteresis 79.9 mV or
+       more and no glitches in 89 of 90 mismatch runs (one stops, listed); bias_startup 0.487
+       V at worst; system vcell_min_v and vd_falls not measured yet
    * - R6
      - DIV8 used unsynchronised could load a count that gives P1 with one clock of MC or less
      - minor
@@ -58,17 +65,18 @@ gave in the latest run.
      - the HV input pair at W/L 100 left 90 mV of tail at slow_cold, V_OC 0.9 V
      - minor
      - W/L of 300 or more, gate capacitance counted in the plate budget
-     - wcmp bench figure tail_mv (row wcmp_tail)
+     - wcmp bench figure tail_mv (row wcmp_tail): 108 mV at slow_cold, VDD 0.60 V
    * - R8
      - the V_M,ref budget's arithmetic for the cell load and the capacitor mismatch was off
      - minor
      - budget corrected
-     - sampler bench at fast_hot, V_OC 1.3 V, from the bottom of an undershoot with a 250 nA load
+     - sampler bench at fast_hot, V_OC 1.3 V, from the bottom of an undershoot with a 250 nA
+       load: -0.640 %, of which -0.38 % is cell settling and -0.42 % the load
    * - R9
      - the hold-leakage bound ignored the undershoot and cap_bcs
      - minor
      - budget corrected to 141 fA
-     - sampler_leak bench, three points, row hold_leakage
+     - sampler_leak bench, three points, row hold_leakage: 68.2 fA at fast_hot, V_OC 1.3 V
    * - R10
      - the stretch row of 98% tracking efficiency cannot be met with the bench's cell
      - minor
@@ -84,4 +92,5 @@ gave in the latest run.
        on and the storage feeds the dark cell
      - serious
      - SW2 conducts only while VCELL is above VSTO, by a nanoampere comparison that overrides Q
-     - pswitch bench figure reverse_na (row sw2_reverse)
+     - pswitch bench figure reverse_na (row sw2_reverse): met at tt and slow_cold, 10.2 nA at
+       fast_hot (open); the whole-circuit lights-off case is not built yet (listed)

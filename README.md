@@ -26,7 +26,37 @@ held node sees almost no voltage and the 40 pF hold loses femtoamperes.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run that `.ci/run` makes on this commit
+(`signoff run signoff/magvoc.toml`, report in build/signoff/magvoc/), on the schematic with
+estimated wire loads. Nothing is extracted yet and there is no model yet. Rows that are not met
+or not measured stand in signoff/pending with their reasons.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.640 % | fast_hot, V_OC 1.3 V | met, schematic |
+| V_M,ref with mismatch (vmref_mismatch) | within 1% | -0.638 % in 59 of 60 runs | tt, V_OC 1.3 V | open: one run stops (timestep too small) |
+| Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA | fast_hot, V_OC 1.3 V | met, schematic |
+| Detector rising trip (detector_rise) | 0.60 V +/- 40 mV | 0.584 to 0.614 V in 89 of 90 runs | all corners, 30 samples | open: one run stops |
+| Detector hysteresis (detector_hysteresis) | 40 mV or more | 79.9 mV in 89 of 90 runs | all corners, 30 samples | open: one run stops |
+| Detector falling trip (detector_fall, ours) | 0.575 V or less | 0.529 V in 89 of 90 runs | all corners, 30 samples | open: one run stops |
+| Bias start-up (bias_startup) | 0.50 V or less | 0.487 V | slow_cold, fast ramp | met, schematic |
+| Mean cell voltage (function_tt, mean_cell_voltage, function_*) | within 3% of 0.7 V_OC | not measured | | open: the whole-circuit transient stops before the first sample |
+| Start-up from a dark cell (startup) | 2 periods or less | not measured | | open: the transient stops at 23 ms |
+| Controller current (controller_current) | 200 nA or less | not measured | | open: the transient stops at 150 ms |
+| Share settling (share_settle, ours) | 1 ms or less | 0.593 ms | slow_cold, V_OC 0.9 V | met, schematic |
+| SW2 limit at 0.3 V (sw2_sat, ours) | 50 to 200 uA | 128 to 147 uA | all corners | met, schematic |
+| SW2 at 20 mV (sw2_low, ours) | 25 uA or more | 29.4 uA | slow_cold | met, schematic |
+| Storage into a dark cell (sw2_reverse, ours) | 1 nA or less | 10.2 nA | fast_hot | missed, schematic |
+| CMP_L tail (wcmp_tail, ours) | 100 mV or more | 108 mV | slow_cold, VDD 0.60 V | met, schematic |
+| CMP_L boosted delay (wcmp_delay, ours) | -25 to 50 us | -0.23 to 7.7 us | all corners | met, schematic |
+| Block currents at tt, V_OC 1.3 V (ours) | 10, 25, 30 nA | bias 5.5, detector 22.8, comparators 14.9 nA | tt | met, schematic |
+| Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks | 3 to 6 and 2 to 5 | tt; slow_cold and fast_hot stop | missed, schematic |
+
+The kit's flip-flops do not sequence reliably on transistors below about 1 V, and the
+whole-circuit transient stops at the first fast regenerative event (doc/notes/
+sequencer-flipflop-low-supply.md and system-abort-nan.md), so the binding whole-circuit rows
+have no figure yet. The stretch row of 98% tracking efficiency cannot be met with the bench's
+cell (its maximum power point is at 0.756 V_OC) and waits for the model.
 
 ## Ports
 
