@@ -96,4 +96,8 @@ make test         # the project's own tests
 make              # the whole circuit at tt, printing its figures
 ```
 
-The longest run is the whole-circuit transient (benches/system.spice). CI_TIMES
+In the CI run of this commit `.ci/run` took 16 minutes on 8 cores (79 minutes of CPU), and the
+longest single run was the sequencer bench at tt, about 5 minutes on one thread. The
+whole-circuit transient (benches/system.spice) stops within about a minute at every corner, so
+its full length is not known yet; the budget is 10 minutes on one thread for 1 s of divide-by-8
+operation.
