@@ -25,7 +25,7 @@ yosys insbuf -buf sg13g2_buf_1 A X
 yosys splitnets -ports
 yosys opt_clean -purge
 
-# The plan allows fewer than 60 cells
+# Fewer than 60 cells
 yosys select -assert-max 59 sequencer/t:*
 yosys tee -q -o $out_dir/sequencer.stat stat -liberty $liberty
 yosys write_verilog -noattr -noexpr -nohex -nodec $out_dir/sequencer.v
