@@ -2,15 +2,16 @@
 
 .subckt bias VDD NB PB ISW VSS
 
-* mirror pair
+* mirror pair, 4/4 um for output resistance and matching at about 2.7 nA a branch
 xpa NB PB VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpb PB PB VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* unit diode and its four-fold partner
+* unit diode and its four-fold partner. HV NMOS because long LV NMOS leak at fast_hot; L = 2 um
+* is the compromise between the gate area on NB (fast ramp) and drain-voltage sensitivity
 xna NB NB VSS VSS sg13_hv_nmos w=60u l=2u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
 xnb PB NB S VSS sg13_hv_nmos w=240u l=2u ng=16 as=50.1p ad=45.6p ps=276.68u pd=246.08u
 
-* degeneration
+* degeneration, seven 2 Mohm units (14 Mohm) for about 2.7 nA a branch at tt
 xr1 S r1 VSS rhigh w=0.5u l=620u
 xr2 r1 r2 VSS rhigh w=0.5u l=620u
 xr3 r2 r3 VSS rhigh w=0.5u l=620u
@@ -19,7 +20,7 @@ xr5 r4 r5 VSS rhigh w=0.5u l=620u
 xr6 r5 r6 VSS rhigh w=0.5u l=620u
 xr7 r6 VSS VSS rhigh w=0.5u l=620u
 
-* power switch reference, four times the unit
+* power switch reference, four times the unit for about 10 nA at tt
 xisw ISW NB VSS VSS sg13_hv_nmos w=240u l=2u ng=16 as=50.1p ad=45.6p ps=276.68u pd=246.08u
 
 * start-up: X is high while NB is low, and XB then drives the injector into NB

@@ -2,7 +2,8 @@
 
 .subckt detector VDD VREF VD NB PB VSS
 
-* divider, 2 Mohm units: 25 above the tap, 5 below, 1 switched
+* divider, 2 Mohm units: 25 above the tap, 5 below, 1 switched. 62 Mohm keeps it near 10 nA at
+* 0.6 V, and identical units set the ratio by matching
 xru1 VDD u1 VSS rhigh w=0.5u l=620u
 xru2 u1 u2 VSS rhigh w=0.5u l=620u
 xru3 u2 u3 VSS rhigh w=0.5u l=620u
@@ -38,7 +39,8 @@ xrh BOT VSS VSS rhigh w=0.5u l=620u
 * VDB high shorts the last unit, so the tap is VDD/6 while VD is low and VDD/5.17 once it is high
 xsw BOT VDB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input pair and tail
+* input pair and tail, PMOS for a common mode of 0.1 V; long devices for matching, because the
+* divider multiplies the input offset by six
 xtail T PB VDD VDD sg13_lv_pmos w=2.4u l=4u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xin1 OUT1 TAP T T sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xin2 D2 VREF T T sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -51,7 +53,7 @@ xlo OUT1 D2 VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68
 xsrc Y PB VDD VDD sg13_lv_pmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xsnk Y OUT1 VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output buffer
+* output buffer, minimum devices: Y swings rail to rail
 xi1n VDB Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi1p VDB Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2n VD VDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

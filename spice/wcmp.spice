@@ -2,15 +2,15 @@
 
 .subckt wcmp VDD INP INN OUT BOOST NB PB VSS
 
-* input pair, thick oxide
+* input pair, thick oxide, W/L 300 so that V_GS at a few nA leaves 100 mV of tail at slow_cold
 xinp A INP T VSS sg13_hv_nmos w=150u l=0.5u ng=10 as=33p ad=28.5p ps=184.4u pd=153.8u
 xinn B INN T VSS sg13_hv_nmos w=150u l=0.5u ng=10 as=33p ad=28.5p ps=184.4u pd=153.8u
 
-* load mirror, diode on the INN side
+* load mirror, diode on the INN side, 4/4 um for matching at nA
 xldb B B VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlda A B VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* tail, twice the bias unit
+* tail, twice the bias unit, same L as the bias diode so that the ratio holds
 xtail T NB VSS VSS sg13_hv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u
 
 * boost: a PB copy into a local diode while BOOST is high, ten times that into the tail
@@ -30,7 +30,7 @@ xsnks Y Z YS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.2
 xsnkh YS NB VSS VSS sg13_hv_nmos w=11u l=2u as=3.74p ad=3.74p ps=22.68u pd=22.68u
 xsnkb YS NBB VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-* output buffer
+* output buffer, minimum devices: Y swings rail to rail, so they carry no standing current
 xi1n Z Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi1p Z Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2n OUT Z VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
