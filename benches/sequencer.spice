@@ -1,25 +1,40 @@
 * sequencer testbench: the synthesised netlist on the kit's transistors, divide-by-8, two periods
 .include ../build/rtl/sequencer.spice
 
+* The kit's PSP model has no voltage limiting, so a long Newton step while cells switch can stall
+* ngspice or leave a flip-flop in the wrong state. Every input therefore steps in 1 ns and carries
+* extra PWL corners after each edge, which keep the steps short while the logic settles, and the
+* integration is first order.
+.option maxord=1
+
 .param vsup = {vdd}
-.param t_release = 70m
 
 * supply, with the sequencer's own current measured apart from its drivers
 vsup sup 0 {vsup}
 vmeas sup vdd_seq 0
 
-* inputs through kit inverters: CLK rises every 20 ms from 20 ms, VD rises at 70 ms (between
-* edges), DIV8 high, Q toggling out of step with CLK. The sources step in 1 ns so that every
-* cell switches while ngspice still takes small steps after the breakpoint: with 1 us ramps
-* the PSP model, which has no voltage limiting, sent Newton astray at some flip-flop edges and
-* the run stopped with "timestep too small".
-vclk clk_in 0 pulse(0 {vsup} 10m 1n 1n 10m 20m)
+* CLK rises every 20 ms from 20 ms
+vclk clk_in 0 pwl(0 0 0.003u 0 0.01u 0 0.03u 0 0.1u 0 0.3u 0 1u 0 3u 0 10u 0 30u 0 100u 0
++ 300u 0 1m 0 3m 0 9.999999m 0 10m {vsup} 10.000003m {vsup} 10.00001m {vsup} 10.00003m {vsup}
++ 10.0001m {vsup} 10.0003m {vsup} 10.001m {vsup} 10.003m {vsup} 10.01m {vsup} 10.03m {vsup}
++ 10.1m {vsup} 10.3m {vsup} 11m {vsup} 13m {vsup} 19.999999m {vsup} 20m 0) r=0
 xclk clk clk_in sup 0 sg13g2_inv_1
-vvd vd_in 0 pwl(0 {vsup} {t_release} {vsup} {t_release + 1n} 0)
+
+* VD rises at 70 ms, between CLK edges
+vvd vd_in 0 pwl(0 {vsup} 69.999999m {vsup} 70m 0 70.000003m 0 70.00001m 0 70.00003m 0
++ 70.0001m 0 70.0003m 0 70.001m 0 70.003m 0 70.01m 0 70.03m 0 70.1m 0 70.3m 0 71m 0 73m 0)
 xvd vd vd_in sup 0 sg13g2_inv_1
+
+* DIV8 high
 vdiv8 div8_in 0 0
 xdiv8 div8 div8_in sup 0 sg13g2_inv_1
-vq q_in 0 pulse(0 {vsup} 3m 1n 1n 15m 30m)
+
+* Q low from 23 to 53 ms of every 60 ms, out of step with CLK
+vq q_in 0 pwl(0 0 22.999999m 0 23m {vsup} 23.000003m {vsup} 23.00001m {vsup} 23.00003m {vsup}
++ 23.0001m {vsup} 23.0003m {vsup} 23.001m {vsup} 23.003m {vsup} 23.01m {vsup} 23.03m {vsup}
++ 23.1m {vsup} 23.3m {vsup} 24m {vsup} 26m {vsup} 52.999999m {vsup} 53m 0 53.000003m 0
++ 53.00001m 0 53.00003m 0 53.0001m 0 53.0003m 0 53.001m 0 53.003m 0 53.01m 0 53.03m 0 53.1m 0
++ 53.3m 0 54m 0 56m 0 60m 0) r=0
 xq q q_in sup 0 sg13g2_inv_1
 
 xdut clk div8 vd q mc p1 p2 run on vdd_seq 0 sequencer
@@ -61,8 +76,8 @@ repeat 2
   meas tran t_vd when v(vd)=$&half rise=1
   meas tran d_first trig v(clk) val=$&half rise=2 td=$&t_vd targ v(mc) val=$&half fall=1
   meas tran d_mc trig v(mc) val=$&half rise=1 targ v(mc) val=$&half fall=2
-  let mc_clocks_first = d_first / 20m
-  let mc_clocks = d_mc / 20m
+  let mc_clocks_first = floor(d_first / 20m + 0.5)
+  let mc_clocks = floor(d_mc / 20m + 0.5)
 
   * both samples: P2 falls before P1 rises, P1 falls before P2 rises, MC falls after P2 rises
   meas tran gap_open1 trig v(p2) val=$&half fall=1 targ v(p1) val=$&half rise=1
