@@ -29,8 +29,7 @@ gave in the latest run.
        cell waited near V_OC (+1.9% in divide-by-8)
      - serious
      - P1 falls, P2 rises, then MC falls and RUN rises; SW2 conducts only while Q, RUN and P2
-     - rtl/sequencer.sv orders the gates; sequencer bench run_before_p2 is 0 at tt, and its
-       slow_cold and fast_hot runs stop at a clock edge; system bench p1p2_gap_us and
+     - rtl/sequencer.sv orders the gates; sequencer bench run_before_p2 is 0 at every corner; system bench p1p2_gap_us and
        mc_after_p2_us not measured yet
    * - R3
      - slow_cold, V_OC 0.9 V: S2 with minimum-width long devices takes 22 to 190 ms to share
@@ -44,8 +43,8 @@ gave in the latest run.
      - serious
      - VD passes two flip-flops, and the first MC after a reset lasts ten clocks
      - rtl/sequencer.sv (ten MC clocks, checked in an Icarus run of the RTL and of the
-       synthesised netlist); on transistors the sequencer bench gives 3 at tt, so the row
-       sequencer_first_mc is open; system and startup first_vh_err_pct not measured yet
+       synthesised netlist); on transistors the sequencer bench gives 10 at every corner and at
+       0.6 V (row sequencer_first_mc); system and startup first_vh_err_pct not measured yet
    * - R5
      - symmetric comparator hysteresis put the rising trip over 0.64 V at 70 C, or the falling
        trip above the tracking floor at fast_hot, V_OC 0.9 V

@@ -50,9 +50,10 @@ or not measured stand in signoff/pending with their reasons.
 | CMP_L tail (wcmp_tail, ours) | 100 mV or more | 108 mV | slow_cold, VDD 0.60 V | met, schematic |
 | CMP_L boosted delay (wcmp_delay, ours) | -25 to 50 us | -0.23 to 7.7 us | all corners | met, schematic |
 | Block currents at tt, V_OC 1.3 V (ours) | 10, 25, 30 nA | bias 5.5, detector 22.8, comparators 14.9 nA | tt | met, schematic |
-| Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks | 3 to 6 and 2 to 5 | tt; slow_cold and fast_hot stop | missed, schematic |
+| Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks, RUN never before P2 | 10, 5 and 0 at the corner's supply and at 0.6 V | all corners | met, schematic |
 
-The kit's flip-flops do not sequence reliably on transistors below about 1 V, and the
+The sequencer's bench needs first-order integration and extra time points after every input
+edge to sequence correctly on the kit's flip-flops (doc/notes/sequencer-transient-stall.md), and the
 whole-circuit transient stops at the first fast regenerative event (doc/notes/
 sequencer-flipflop-low-supply.md and system-abort-nan.md), so the binding whole-circuit rows
 have no figure yet. The stretch row of 98% tracking efficiency cannot be met with the bench's
@@ -97,7 +98,7 @@ make              # the whole circuit at tt, printing its figures
 ```
 
 In the CI run of this commit `.ci/run` took 16 minutes on 8 cores (79 minutes of CPU), and the
-longest single run was the sequencer bench at tt, about 5 minutes on one thread. The
+longest single run was the sequencer bench, about 12 minutes a corner on one thread. The
 whole-circuit transient (benches/system.spice) stops within about a minute at every corner, so
 its full length is not known yet; the budget is 10 minutes on one thread for 1 s of divide-by-8
 operation.

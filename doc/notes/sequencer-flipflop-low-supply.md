@@ -26,8 +26,10 @@ supply and part is numerical, and we could not separate the two with the runs ab
 
 Three settings are needed for any trustworthy digital transient on this kit: the trapezoidal
 method, chgtol of 1e-18 C with abstol 1e-14 A, and clock edges near a nanosecond. The whole-circuit
-benches use them. They are not enough for the sequencer at the tracking supply (0.62 to 0.92 V),
-so function_tt and the other whole-circuit rows are open.
+benches use them. They were not enough on their own. The sequencer bench now gives the right sequence at every
+corner and at 0.6 V with first-order integration and extra time points after each input edge
+(sequencer-transient-stall.md), but the whole-circuit transient still stops, so function_tt and
+the other whole-circuit rows are open.
 
 The fix we intend is a sequencer whose registers are pairs of kit latches on two non-overlapping
 phases made from CLK, with a gap of several gate delays, so that no data path races the cell's
