@@ -95,7 +95,7 @@ meas tran held_at when hold_error=1e-3 fall=last
 * error of the held value and its parts: the cell below V_OC (its load and its settling), the
 * tap ratio, S1's tracking and the share with its parasitics
 let vmref_err_pct = 100 * (vh_held / (0.6895 * voc) - 1)
-let share_settle_ms = 1e3 * (shared_at - share_at)
+let share_settle_us = 1e6 * (shared_at - share_at)
 let hold_settle_ms = 1e3 * (held_at - share_at)
 let cell_sample_pct = 100 * (cell_at_sample / voc - 1)
 let cell_loaded = voc / 8 * ln((1 - load_at_sample / 10u) * (exp(8) - 1) + 1)
@@ -106,7 +106,7 @@ let track_err_pct = 100 * (vh_at_sample / tap_at_sample - 1)
 let share_err_pct = 100 * (vh_held / (0.7 * vh_at_sample) - 1)
 let load_na = 1e9 * load_at_sample
 echo "vmref_err_pct = $&vmref_err_pct"
-echo "share_settle_ms = $&share_settle_ms"
+echo "share_settle_us = $&share_settle_us"
 echo "hold_settle_ms = $&hold_settle_ms"
 echo "cell_sample_pct = $&cell_sample_pct"
 echo "cell_load_pct = $&cell_load_pct"

@@ -1,0 +1,303 @@
+"""Whole-circuit transients restarted from their last accepted point.
+
+The kit's PSP 103 devices under OSDI have no voltage limiting, so one Newton iterate that runs off
+across a fold (the detector's trip, a comparator snapping, flip-flops at a clock edge) leaves NaN
+that every retry of the time point inherits. We stop such a run at its first NaN report, take the
+last complete row of its raw file as the state, and start a fresh run there with .ic on every
+node, so that ngspice solves a consistent operating point, and every source shifted by the start
+time. Only the columns that the figures need are kept across segments.
+"""
+
+import json
+import os
+import resource
+import subprocess
+import threading
+import time as wallclock
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+import rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# nodes held by ideal sources in the fixture, which take no .ic
+DRIVEN = {"v(vstore)", "v(phase)", "v(clockin)", "v(vrefsource)"}
+
+
+@dataclass
+class Settings:
+    tstop: float
+    tstep: float = 1e-8
+    tmax: float = 20e-6
+    options: str = "method=trap xmu=0.49 reltol=1e-3 abstol=1e-12 chgtol=1e-14"
+    nan_reports: int = 1
+    segment_span: float = 200e-3
+    max_segments: int = 2000
+    keep_states: bool = False
+
+
+@dataclass
+class Result:
+    names: list
+    rows: np.ndarray
+    segments: int = 0
+    restarts: int = 0
+    points: int = 0
+    cpu_s: float = 0.0
+    ended: str = ""
+    log: list = field(default_factory=list)
+
+
+def spiceinit(folder, debug=True):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + (["set ngdebug"] if debug else [])
+    lines += [f"osdi {kit / name}" for name in KIT_OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def top_level(folder):
+    """The top level without its block includes, which $SIGNOFF_NETLIST replaces."""
+    source = (ROOT / "spice/magvoc.spice").read_text().splitlines()
+    kept = [line for line in source if not line.lower().startswith(".include")]
+    path = folder / "magvoc_top.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def clock_phase(start, stop, half_period=10e-3, edge=1e-9):
+    """PWL of the clock phase from start to stop, shifted to begin at zero.
+
+    ngspice drops the end-of-edge breakpoint of a periodic pulse at some periods, so an edge
+    is then crossed in one step and the flip-flops switch in a single Newton solve. Explicit
+    corners after every edge keep the steps short while the logic settles.
+    """
+    corners = [(0.0, 0.0)]
+    settle = (2e-9, 5e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6, 3e-6, 1e-5)
+    count = int(stop / half_period) + 1
+    for index in range(1, count + 1):
+        at = index * half_period
+        low, high = (0.0, 1.0) if index % 2 else (1.0, 0.0)
+        corners.append((at, low))
+        corners.append((at + edge, high))
+        corners.extend((at + edge + delay, high) for delay in settle)
+    times = np.array([time for time, _ in corners])
+    values = np.array([value for _, value in corners])
+    first = float(np.interp(start, times, values))
+    kept = times > start
+    pairs = [(0.0, first)] + list(zip(times[kept] - start, values[kept]))
+    return " ".join(f"{float(time)!r} {float(value):g}" for time, value in pairs)
+
+
+def write_deck(path, start, settings, state, saved, top):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = [
+        f"* magvoc whole circuit from {start:.9g} s",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {top}",
+        f".param tshift={start!r}",
+        f".include {ROOT / 'benches/magvoc_fixture.spice'}",
+        f"vphase phase 0 pwl({clock_phase(start, settings.tstop)})",
+        f".option {settings.options}",
+    ]
+    if state is None:
+        lines.append(".ic v(vsto)={vsto}")
+    else:
+        for name, value in state.items():
+            lines.append(f".ic {name}={value!r}")
+    if saved:
+        lines.append(".save " + " ".join(saved))
+    uic = " uic" if state is None else ""
+    stop = min(settings.tstop, start + settings.segment_span) - start
+    lines.append(f".tran {settings.tstep!r} {stop!r} 0 {settings.tmax!r}{uic}")
+    lines.append(".end")
+    path.write_text("\n".join(lines) + "\n")
+
+
+class Segment:
+    """One ngspice run, watched while it writes its raw file."""
+
+    def __init__(self, folder, deck, raw, settings, start, watch):
+        self.folder = folder
+        self.deck = deck
+        self.raw = raw
+        self.settings = settings
+        self.start = start
+        self.watch = watch
+        self.blocks = []
+        self.variables = None
+        self.reason = "end"
+        self.bad_row = None
+        self.nan_seen = 0
+        self.columns = None
+        self.rows = None
+        self.cpu = 0.0
+
+    def _stdout(self, process, log):
+        for line in process.stdout:
+            if "is nan" in line:
+                self.nan_seen += 1
+                continue
+            if line.startswith("OSDI(debug)"):
+                continue
+            log.write(line)
+            if "too small" in line.lower():
+                self.reason = "timestep"
+
+    def _take(self, stream):
+        """Store the rows written since the last call; True at the first broken row."""
+        block = stream.read()
+        if block is None or len(block) == 0:
+            return False
+        if self.variables is None:
+            self.variables = stream.variables
+            if self.watch is not None:
+                index = {name: position for position, name in enumerate(self.variables)}
+                missing = [name for name in self.watch.columns if name not in index]
+                if missing:
+                    raise rawfile.RawError(f"{self.raw}: no variable {', '.join(missing)}")
+                self.columns = [index[name] for name in self.watch.columns]
+        self.blocks.append(block)
+        if self.watch is None or self.bad_row is not None:
+            return False
+        bad = self.watch.scan(block[:, 0] + self.start, block[:, self.columns])
+        if bad is None:
+            return False
+        self.bad_row = max(bad, 0)
+        return True
+
+    def run(self):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        stream = rawfile.Stream(self.raw)
+        with open(self.folder / (self.deck.stem + ".log"), "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "-r", self.raw.name, self.deck.name],
+                                       cwd=self.folder, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True)
+            reader = threading.Thread(target=self._stdout, args=(process, log))
+            reader.start()
+            try:
+                while True:
+                    ended = process.poll() is not None
+                    if self._take(stream):
+                        self.reason = "watch"
+                        break
+                    if 0 < self.settings.nan_reports <= self.nan_seen:
+                        self.reason = "nan"
+                        break
+                    if ended:
+                        break
+                    wallclock.sleep(0.2)
+            finally:
+                if process.poll() is None:
+                    process.kill()
+                code = process.wait()
+                reader.join()
+        if self.reason not in ("watch", "nan") and self._take(stream):
+            self.reason = "watch"
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        if self.reason == "end" and code != 0:
+            self.reason = f"exit {code}"
+        if self.blocks:
+            self.rows = np.concatenate(self.blocks)
+        return self
+
+
+def run(folder, settings, keep, done=None, watch=None, initial=None):
+    """Run from a dark start to settings.tstop; return the kept columns of every accepted point.
+
+    keep lists raw variable names. done(names, rows) may end the run early once the figures
+    are in hand. watch, if given, has the raw names it reads in .columns, and .scan(times, rows)
+    returns the first row that breaks the circuit's invariants (a Newton solve that landed in
+    the wrong state) or None; .rewind(row) sets its state back to an accepted row. The run
+    restarts from the row before a broken one.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder, settings.nan_reports > 0)
+    top = top_level(folder)
+
+    start = 0.0
+    state = None
+    saved = None
+    if initial is not None:
+        start, state = initial
+        saved = [name for name in state] + [name for name in keep if name not in state]
+    pieces = []
+    result = Result(names=["time"] + list(keep), rows=np.empty((0, len(keep) + 1)))
+    stuck = 0
+
+    while True:
+        if result.segments >= settings.max_segments:
+            result.ended = f"stopped after {result.segments} segments at {start:.6g} s"
+            break
+        index = result.segments
+        deck = folder / f"segment{index:04d}.sp"
+        raw = folder / f"segment{index:04d}.raw"
+        write_deck(deck, start, settings, state, saved, top)
+        segment = Segment(folder, deck, raw, settings, start, watch).run()
+        result.segments += 1
+        result.cpu_s += segment.cpu
+        reason = segment.reason
+
+        if segment.variables is None:
+            result.ended = f"segment {index} wrote no raw file ({reason})"
+            break
+        names, rows = segment.variables, segment.rows
+        raw.unlink(missing_ok=True)
+        last = rawfile.last_finite(rows)
+        if segment.bad_row is not None:
+            last = min(last, segment.bad_row - 1)
+        if last < 1:
+            stuck += 1
+            if stuck > 2 or segment.bad_row is None:
+                result.ended = f"segment {index} from {start:.6g} s made no progress ({reason})"
+                break
+            last = 1
+        else:
+            stuck = 0
+        if saved is None:
+            saved = [name for name in names[1:] if "#" not in name]
+
+        column = {name: position for position, name in enumerate(names)}
+        kept = rows[: last + 1, [0] + [column[name] for name in keep]].copy()
+        kept[:, 0] += start
+        if pieces:
+            kept = kept[1:]
+        pieces.append(kept)
+        result.points += len(kept)
+        result.log.append((index, start, float(kept[-1, 0]), reason, segment.cpu))
+        why = f" ({watch.reason})" if reason == "watch" else ""
+        print(f"segment {index}: {start:.6f} to {kept[-1, 0]:.6f} s, {reason}{why}, "
+              f"{segment.cpu:.1f} CPU-s", flush=True)
+
+        end = float(rows[last, 0]) + start
+        if watch is not None:
+            watch.rewind(end, rows[last, [column[name] for name in watch.columns]])
+        finished = end >= settings.tstop * (1 - 1e-9)
+        if finished:
+            result.ended = "end"
+            break
+        if done is not None and done(result.names, np.concatenate(pieces)):
+            result.ended = "figures complete"
+            break
+
+        state = {name: float(rows[last, column[name]]) for name in saved
+                 if name.startswith("v(") and name not in DRIVEN}
+        if settings.keep_states:
+            (folder / f"state{index + 1:04d}.json").write_text(
+                json.dumps({"start": end, "state": state}))
+        start = end
+        if reason in ("nan", "timestep", "watch"):
+            result.restarts += 1
+        for stale in folder.glob(f"segment{index:04d}.*"):
+            if stale.suffix != ".log":
+                stale.unlink()
+
+    result.rows = np.concatenate(pieces) if pieces else result.rows
+    return result

@@ -1,0 +1,305 @@
+"""magvoc whole circuit from a dark cell, divide-by-8: the system and startup benches.
+
+Run by signoff as a command bench: python3 benches/system.py system|startup
+"""
+
+import os
+import sys
+import time as wallclock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import figures  # noqa: E402
+import restart  # noqa: E402
+
+PERIOD = 16 * 20e-3
+LIGHT_ON = 1e-3
+SHARE_RATIO = 0.6895
+TARGET_RATIO = 0.7
+
+KEEP = {
+    "vcell": "v(vcell)",
+    "vdd": "v(vdd)",
+    "vh": "v(xdut.vh)",
+    "mc": "v(xdut.mc)",
+    "p1": "v(xdut.p1)",
+    "p2": "v(xdut.p2)",
+    "vd": "v(xdut.vd)",
+    "setq": "v(xdut.setq)",
+    "q": "v(xdut.q)",
+    "ictl": "i(vctl)",
+}
+
+
+class StateWatch:
+    """Catches a Newton solve that lands the logic in a state its inputs cannot explain.
+
+    A flip-flop may change only within a short time after a rising CLK edge or while its reset
+    (VD, or ready for the counter) is low, and the window latch only while CMP_H or CMP_L
+    asserts. The latch may not sit between the rails for longer than a few microseconds.
+    """
+
+    SETTLE = 20e-6
+    LEAD = 50e-6
+    MIDRAIL = 5e-6
+    LOGIC_FLOOR = 0.5
+
+    def __init__(self, flops, clock_edges):
+        self.flops = list(flops)
+        self.columns = ["v(vdd)", "v(xdut.vd)", "v(xdut.setq)", "v(xdut.clrq)", "v(xdut.q)"]
+        self.columns += [f"v(xdut.xseq.{name})" for name in self.flops]
+        self.clock_edges = np.asarray(clock_edges, dtype=float)
+        self.previous = None
+        self.mid_since = None
+        self.base = 0
+        self.reason = ""
+        self.pending = []
+
+    def rewind(self, time, values):
+        """Start again from an accepted row, which is row 0 of the next rows scanned."""
+        self.previous = (float(time), np.asarray(values, dtype=float))
+        self.mid_since = None
+        self.base = 0
+        self.pending = []
+
+    def near_edge(self, times):
+        position = np.searchsorted(self.clock_edges, times, side="right") - 1
+        edge = np.where(position >= 0, self.clock_edges[np.maximum(position, 0)], -np.inf)
+        return (times - edge) <= self.SETTLE
+
+    def scan(self, times, rows):
+        """Row number (counted from the last rewind) of the first broken row, or None.
+
+        rows follow self.columns, and successive calls continue one another.
+        """
+        times = np.asarray(times, dtype=float)
+        rows = np.asarray(rows, dtype=float)
+        if rows.ndim != 2 or rows.shape[1] != len(self.columns) or len(times) != len(rows):
+            raise ValueError("rows do not match the watched columns")
+        if self.previous is None:
+            self.rewind(times[0], rows[0])
+        all_times = np.concatenate(([self.previous[0]], times))
+        all_rows = np.vstack((self.previous[1], rows))
+        self.previous = (float(times[-1]), rows[-1].copy())
+        base = self.base
+        self.base += len(rows)
+
+        vdd = all_rows[:, 0]
+        half = 0.5 * vdd
+        high = all_rows > half[:, None]
+        live = vdd > self.LOGIC_FLOOR
+        vd_low = ~high[:, 1]
+        ready = self.columns.index("v(xdut.xseq.ready)") if "ready" in self.flops else None
+
+        # VD resets every flip-flop at once; the counter's flip-flops also follow ready, but only
+        # once ready itself has fallen for a reason
+        broken = []
+        changed = high[1:] != high[:-1]
+        both_live = live[1:] & live[:-1]
+        excused = vd_low[1:] | vd_low[:-1] | self.near_edge(all_times[1:])
+        others = changed[:, 5:]
+        if ready is not None:
+            ready_changed = changed[:, ready].copy()
+            others = np.delete(changed, ready, axis=1)[:, 5:]
+            others = others & ~(~high[:-1, ready])[:, None]
+            flops = (others.any(axis=1) | ready_changed) & both_live & ~excused
+        else:
+            flops = others.any(axis=1) & both_live & ~excused
+        broken.append(np.flatnonzero(flops))
+
+        # The latch may settle a little ahead of the comparator that sets or clears it, when a
+        # solve lands on the far side of the comparator's own snap; it must then follow.
+        q_rise = high[1:, 4] & ~high[:-1, 4] & both_live
+        q_fall = ~high[1:, 4] & high[:-1, 4] & both_live
+        for index in np.flatnonzero(q_rise | q_fall):
+            cause = 2 if q_rise[index] else 3
+            self.pending.append((all_times[index + 1], base + index, cause))
+        latch = []
+        for when, row, cause in list(self.pending):
+            following = (all_times >= all_times[0]) & (all_times <= when + self.LEAD)
+            preceding = (all_times >= when - self.SETTLE) & following
+            if high[preceding, cause].any():
+                self.pending.remove((when, row, cause))
+            elif all_times[-1] > when + self.LEAD:
+                latch.append(row - base)
+                self.pending.remove((when, row, cause))
+        broken.append(np.array(latch, dtype=int))
+
+        fraction = all_rows[:, 4] / np.maximum(vdd, 1e-9)
+        middle = live & (fraction > 0.2) & (fraction < 0.8)
+        for index in range(1, len(all_times)):
+            if not middle[index]:
+                self.mid_since = None
+                continue
+            if self.mid_since is None:
+                self.mid_since = (all_times[index], base + index - 1)
+            elif all_times[index] - self.mid_since[0] > self.MIDRAIL:
+                broken.append(np.array([self.mid_since[1] - base]))
+                self.mid_since = None
+                break
+
+        found = [(int(rows.min()), rule) for rows, rule in
+                 zip(broken, ("flip-flop", "latch", "latch between rails")) if rows.size]
+        if not found:
+            return None
+        first, self.reason = min(found)
+        return base + first
+
+
+def clock_edges(stop, half_period=10e-3):
+    """Rising CLK edges: the clock phase falls every second half period."""
+    return np.arange(2 * half_period, stop + 2 * half_period, 2 * half_period)
+
+
+def sequencer_flops(path):
+    """Output nets of the flip-flops in the synthesised sequencer netlist."""
+    names = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X") and "dfrbp" in fields[-1]:
+            names.append(fields[1])
+    if not names:
+        raise figures.FigureError(f"{path}: no flip-flops found")
+    return names
+
+
+def powered(wave, times):
+    """The times at which the supply is high enough for the logic levels to mean anything."""
+    times = np.asarray(times)
+    return times[np.interp(times, wave["time"], wave["vdd"]) > StateWatch.LOGIC_FLOOR]
+
+
+def events(wave):
+    """Release by VD, then the samples: P1 falling, P2 rising, MC falling."""
+    time = wave["time"]
+    half = 0.5 * wave["vdd"]
+    release = powered(wave, figures.crossings(time, wave["vd"], half, rising=True))
+    if release.size == 0:
+        raise figures.FigureError("VD never rises")
+    samples = powered(wave, figures.crossings(time, wave["p1"], half, rising=False))
+    samples = samples[samples > release[0]]
+    return release[0], samples
+
+
+def measure_system(wave, voc):
+    """Figures of two divide-by-8 periods after the first sample, as (name, value) pairs."""
+    time = wave["time"]
+    half = 0.5 * wave["vdd"]
+    release, samples = events(wave)
+    if samples.size < 3:
+        raise figures.FigureError(f"{samples.size} samples in the run, three needed")
+    first, second, third = samples[:3]
+    end = first + 2 * PERIOD
+
+    p2_rise = figures.first_after(figures.crossings(time, wave["p2"], half, rising=True), first)
+    mc_falls = figures.crossings(time, wave["mc"], half, rising=False)
+    mc_fall = [figures.first_after(mc_falls, sample) for sample in (first, second, third)]
+
+    outside_mc = (wave["mc"] < half).astype(float)
+    mean_cell = figures.mean_where(time, wave["vcell"], outside_mc, first, end)
+    result = [("vcell_err_pct", 100 * (mean_cell / (TARGET_RATIO * voc) - 1))]
+
+    result.append(("ictl_na", 1e9 * figures.mean(time, wave["ictl"], second, third)))
+
+    held = figures.value_at(time, wave["vh"], mc_fall[0] + 5e-3)
+    result.append(("first_vh_err_pct", 100 * (held / (SHARE_RATIO * voc) - 1)))
+
+    # the first period after a reset holds ten of its sixteen clocks in MC, so the first
+    # gap is eleven clocks and only the second is a full period
+    result.append(("sample_period_ms", 1e3 * (third - second)))
+
+    result.append(("p1p2_gap_us", 1e6 * (p2_rise - first)))
+    result.append(("mc_after_p2_us", 1e6 * (mc_fall[0] - p2_rise)))
+
+    releases = figures.crossings(time, wave["setq"], half, rising=False)
+    for fall in mc_fall[1:]:
+        result.append(("fall_ms", 1e3 * (figures.first_after(releases, fall) - fall)))
+
+    result.append(("vcell_min_v", figures.minimum(time, wave["vcell"], mc_fall[0], end)))
+
+    drops = figures.crossings(time, wave["vd"], half, rising=False)
+    result.append(("vd_falls", int(np.count_nonzero(drops > first))))
+    return result
+
+
+def measure_startup(wave, voc):
+    time = wave["time"]
+    half = 0.5 * wave["vdd"]
+    release, samples = events(wave)
+    if samples.size < 1:
+        raise figures.FigureError("no sample in the run")
+    mc_fall = figures.first_after(figures.crossings(time, wave["mc"], half, rising=False),
+                                  samples[0])
+    held = figures.value_at(time, wave["vh"], mc_fall + 5e-3)
+    return [
+        ("first_sample_periods", (samples[0] - LIGHT_ON) / PERIOD),
+        ("first_vh_err_pct", 100 * (held / (SHARE_RATIO * voc) - 1)),
+    ]
+
+
+def waveform(names, rows):
+    columns = {name: position for position, name in enumerate(names)}
+    wave = {"time": rows[:, 0]}
+    for short, name in KEEP.items():
+        wave[short] = rows[:, columns[name]]
+    return wave
+
+
+def complete(bench, margin=30e-3):
+    """Whether the run holds what the bench measures, so that it can end early."""
+    def check(names, rows):
+        try:
+            _, samples = events(waveform(names, rows))
+        except figures.FigureError:
+            return False
+        if bench == "startup":
+            return samples.size >= 1 and rows[-1, 0] > samples[0] + margin
+        return samples.size >= 3 and rows[-1, 0] > max(samples[2], samples[0] + 2 * PERIOD) + margin
+    return check
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("system", "startup"):
+        print("usage: system.py system|startup", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    voc = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "segments"
+
+    settings = restart.Settings(tstop=1.05 if bench == "system" else 0.75,
+                                keep_states=bool(os.environ.get("MAGVOC_KEEP_STATES")))
+    flops = sequencer_flops(Path(__file__).resolve().parent.parent / "build/rtl/sequencer.spice")
+    watch = StateWatch(flops, clock_edges(settings.tstop))
+    started = wallclock.time()
+    # the logic's own nodes are kept too, so that a wrong state can be traced in wave.npz
+    extra = ["v(xdut.clrq)", "v(xdut.run)", "v(xdut.on)"] + [f"v(xdut.xseq.{name})" for name in flops]
+    result = restart.run(folder, settings, list(KEEP.values()) + extra, done=complete(bench),
+                         watch=watch)
+    print(f"run ended: {result.ended}; {wallclock.time() - started:.0f} s of wall time")
+
+    print(f"cpu_min = {result.cpu_s / 60:.2f}")
+    print(f"restarts = {result.restarts}")
+    print(f"points = {result.points}")
+    if result.ended not in ("end", "figures complete"):
+        print(f"the run did not reach its end: {result.ended}", file=sys.stderr)
+        return 1
+
+    wave = waveform(result.names, result.rows)
+    np.savez_compressed(Path(os.environ["SIGNOFF_DIR"]) / "wave.npz",
+                        names=np.array(result.names), rows=result.rows)
+    measure = measure_system if bench == "system" else measure_startup
+    try:
+        values = measure(wave, voc)
+    except figures.FigureError as error:
+        print(f"no figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in values:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

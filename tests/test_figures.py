@@ -1,0 +1,364 @@
+"""Tests of the whole-circuit figures (benches/figures.py, benches/system.py) and raw reader."""
+
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import figures  # noqa: E402
+import rawfile  # noqa: E402
+import system  # noqa: E402
+
+EDGE = 1e-6
+
+
+def pulses(time, intervals, high, low=0.0):
+    """A waveform that is high within each (start, end) interval, with 1 us edges."""
+    value = np.full_like(time, low)
+    for start, end in intervals:
+        rise = np.clip((time - start) / EDGE, 0, 1)
+        fall = np.clip((end - time) / EDGE, 0, 1)
+        value = np.maximum(value, low + (high - low) * np.minimum(rise, fall))
+    return value
+
+
+def dense(*edges):
+    """A time grid of 10 us with extra points around every edge."""
+    grid = [np.arange(0, 1.2, 10e-6)]
+    for edge in edges:
+        grid.append(edge + np.linspace(-3 * EDGE, 3 * EDGE, 61))
+    return np.unique(np.concatenate(grid))
+
+
+class Crossings(unittest.TestCase):
+
+    def test_ramp(self):
+        time = np.array([0.0, 1.0, 2.0, 3.0])
+        signal = np.array([0.0, 2.0, 2.0, 0.0])
+        self.assertAlmostEqual(figures.crossings(time, signal, 0.5, rising=True)[0], 0.25)
+        self.assertAlmostEqual(figures.crossings(time, signal, 0.5, rising=False)[0], 2.75)
+
+    def test_level_waveform(self):
+        time = np.array([0.0, 1.0])
+        np.testing.assert_allclose(
+            figures.crossings(time, np.array([0.0, 1.0]), np.array([0.5, 0.25]), True), [0.4])
+
+    def test_no_crossing(self):
+        time = np.linspace(0, 1, 5)
+        self.assertEqual(figures.crossings(time, time, 2.0, rising=True).size, 0)
+
+    def test_first_after(self):
+        self.assertEqual(figures.first_after([0.1, 0.2, 0.3], 0.15), 0.2)
+        with self.assertRaises(figures.FigureError):
+            figures.first_after([0.1, 0.2], 0.25)
+
+
+class Averages(unittest.TestCase):
+
+    def test_integral_and_mean(self):
+        time = np.array([0.0, 2.0])
+        signal = np.array([0.0, 4.0])
+        self.assertAlmostEqual(figures.integral(time, signal, 0.0, 2.0), 4.0)
+        self.assertAlmostEqual(figures.mean(time, signal, 1.0, 2.0), 3.0)
+
+    def test_mean_where(self):
+        time = np.linspace(0, 4, 4001)
+        weight = (time < 1) | (time >= 3)
+        signal = np.where(weight, 1.0, 3.0)
+        self.assertAlmostEqual(
+            figures.mean_where(time, signal, weight.astype(float), 0.0, 4.0), 1.0, places=2)
+
+    def test_minimum_either_order(self):
+        time = np.linspace(0, 1, 1001)
+        deep = 1 - 0.5 * np.exp(-((time - 0.3) / 0.01) ** 2)
+        shallow = 1 - 0.2 * np.exp(-((time - 0.7) / 0.01) ** 2)
+        self.assertAlmostEqual(figures.minimum(time, deep * shallow, 0, 1), 0.5, places=3)
+        swapped = deep[::-1] * shallow[::-1]
+        self.assertAlmostEqual(figures.minimum(time, swapped, 0, 1), 0.5, places=3)
+
+
+class BadInput(unittest.TestCase):
+
+    def test_nan(self):
+        time = np.linspace(0, 1, 5)
+        signal = np.array([0.0, 1.0, np.nan, 1.0, 0.0])
+        with self.assertRaises(figures.FigureError):
+            figures.mean(time, signal, 0, 1)
+
+    def test_time_backwards(self):
+        with self.assertRaises(figures.FigureError):
+            figures.crossings(np.array([0.0, 2.0, 1.0]), np.zeros(3), 0.5, True)
+
+    def test_window_outside(self):
+        time = np.linspace(0, 1, 5)
+        with self.assertRaises(figures.FigureError):
+            figures.mean(time, time, 0.5, 1.5)
+
+    def test_too_short(self):
+        with self.assertRaises(figures.FigureError):
+            figures.crossings(np.array([0.0]), np.array([1.0]), 0.5, True)
+
+
+VOC = 1.1
+RELEASE = 0.060
+SAMPLES = (0.300, 0.620, 0.940)
+GAP = 3e-6
+MC_DELAY = 5e-6
+
+
+def whole_run():
+    """Three divide-by-8 samples with every figure known in advance."""
+    mc_falls = [sample + GAP + MC_DELAY for sample in SAMPLES]
+    releases = [mc_falls[1] + 4e-3, mc_falls[2] + 6e-3]
+    dip = 0.5
+    edges = [RELEASE, *SAMPLES, *mc_falls, *releases, 0.8, 0.81]
+    time = dense(*edges, *(sample + GAP for sample in SAMPLES))
+    vdd = np.full_like(time, 0.75)
+    mc_open = [(RELEASE, mc_falls[0])] + [(fall + 0.22, fall + 0.32) for fall in mc_falls[:2]]
+    mc = pulses(time, mc_open, 0.75)
+    p1 = pulses(time, [(sample - 0.02, sample) for sample in SAMPLES], 0.75)
+    p2 = 0.75 - pulses(time, [(sample - 0.02, sample + GAP) for sample in SAMPLES], 0.75)
+
+    # 1% above 0.7 V_OC outside MC, V_OC within it, one dip to 0.65 V while tracking
+    tracking = 0.7 * VOC * 1.01
+    vcell = np.where(mc > 0.375, VOC, tracking)
+    vcell = np.where((time > 0.7) & (time < 0.7 + 20e-6), 0.65, vcell)
+
+    vd = pulses(time, [(RELEASE, 0.8), (0.81, 1.2)], 0.75)
+    vh = np.full_like(time, 0.6895 * VOC * 0.995)
+    setq = pulses(time, [(fall - 0.1, release) for fall, release in zip(mc_falls[1:], releases)],
+                  0.75)
+    ictl = np.where(time < SAMPLES[1], 50e-9, 150e-9)
+    ictl = np.where(time >= SAMPLES[2], 50e-9, ictl)
+    return {"time": time, "vdd": vdd, "vcell": vcell, "vh": vh, "mc": mc, "p1": p1, "p2": p2,
+            "vd": vd, "setq": setq, "q": np.zeros_like(time), "ictl": ictl}
+
+
+class SystemFigures(unittest.TestCase):
+
+    def setUp(self):
+        self.wave = whole_run()
+
+    def test_known_answer(self):
+        got = dict(system.measure_system(self.wave, VOC))
+        self.assertAlmostEqual(got["vcell_err_pct"], 1.0, delta=0.02)
+        self.assertAlmostEqual(got["ictl_na"], 150.0, delta=0.5)
+        self.assertAlmostEqual(got["first_vh_err_pct"], -0.5, delta=0.01)
+        self.assertAlmostEqual(got["p1p2_gap_us"], GAP * 1e6, delta=0.2)
+        self.assertAlmostEqual(got["mc_after_p2_us"], MC_DELAY * 1e6, delta=0.2)
+        self.assertAlmostEqual(got["vcell_min_v"], 0.65, delta=1e-6)
+        self.assertEqual(got["vd_falls"], 1)
+
+    def test_both_falls_printed(self):
+        falls = [value for name, value in system.measure_system(self.wave, VOC)
+                 if name == "fall_ms"]
+        self.assertEqual(len(falls), 2)
+        self.assertAlmostEqual(falls[0], 4.0, delta=0.01)
+        self.assertAlmostEqual(falls[1], 6.0, delta=0.01)
+
+    def test_sample_periods(self):
+        periods = [value for name, value in system.measure_system(self.wave, VOC)
+                   if name == "sample_period_ms"]
+        np.testing.assert_allclose(periods, [320.0], atol=1e-3)
+
+    def test_startup(self):
+        got = dict(system.measure_startup(self.wave, VOC))
+        self.assertAlmostEqual(got["first_sample_periods"], (0.300 - 1e-3) / 0.32, places=4)
+
+    def test_dark_start_ignored(self):
+        dark = self.wave["time"] < 0.05
+        self.wave["vdd"] = np.where(dark, 0.05, self.wave["vdd"])
+        self.wave["vd"] = np.where(self.wave["time"] < 0.001, 0.0, self.wave["vd"])
+        self.wave["vd"] = np.where((self.wave["time"] > 0.001) & dark, 0.04, self.wave["vd"])
+        self.wave["p1"] = np.where((self.wave["time"] > 0.002) & (self.wave["time"] < 0.003),
+                                   0.05, self.wave["p1"])
+        got = dict(system.measure_system(self.wave, VOC))
+        self.assertAlmostEqual(got["first_vh_err_pct"], -0.5, delta=0.01)
+        periods = [value for name, value in system.measure_system(self.wave, VOC)
+                   if name == "sample_period_ms"]
+        np.testing.assert_allclose(periods, [320.0], atol=1e-3)
+
+    def test_complete_waits_for_two_periods(self):
+        names = ["time"] + list(system.KEEP.values())
+        rows = np.column_stack([self.wave["time"]] + [self.wave[key] for key in system.KEEP])
+        check = system.complete("system")
+        self.assertFalse(check(names, rows[self.wave["time"] < 0.95]))
+        self.assertTrue(check(names, rows))
+        self.assertTrue(system.complete("startup")(names, rows[self.wave["time"] < 0.34]))
+
+    def test_two_samples_fail(self):
+        self.wave["p1"][self.wave["time"] > 0.9] = 0.75
+        with self.assertRaises(figures.FigureError):
+            system.measure_system(self.wave, VOC)
+
+    def test_no_release_fails(self):
+        self.wave["vd"][:] = 0.0
+        with self.assertRaises(figures.FigureError):
+            system.measure_system(self.wave, VOC)
+
+    def test_nan_fails(self):
+        self.wave["vcell"][1000] = np.nan
+        with self.assertRaises(figures.FigureError):
+            system.measure_system(self.wave, VOC)
+
+
+def write_raw(path, names, rows, cut=0):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = np.asarray(rows, dtype="<f8").tobytes()
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(header) + "\nBinary:\n").encode())
+        handle.write(body[:len(body) - cut] if cut else body)
+
+
+class RawFile(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "run.raw")
+        self.names = ["time", "v(a)", "v(b)"]
+        self.rows = [[0.0, 1.0, 2.0], [1e-3, 1.5, 2.5], [2e-3, np.nan, 3.0]]
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_read_and_select(self):
+        write_raw(self.path, self.names, self.rows)
+        names, rows = rawfile.read(self.path, ["time", "v(b)"])
+        self.assertEqual(names, ["time", "v(b)"])
+        np.testing.assert_array_equal(rows[:, 1], [2.0, 2.5, 3.0])
+        self.assertEqual(rawfile.last_finite(rawfile.read(self.path)[1]), 1)
+
+    def test_cut_short(self):
+        write_raw(self.path, self.names, self.rows, cut=12)
+        _, rows = rawfile.read(self.path)
+        self.assertEqual(rows.shape, (2, 3))
+
+    def test_missing_file(self):
+        with self.assertRaises(FileNotFoundError):
+            rawfile.read(os.path.join(self.folder.name, "absent.raw"))
+
+    def test_garbled_header(self):
+        with open(self.path, "wb") as handle:
+            handle.write(b"Title: test\nVariables:\n\t0\ttime\ttime\n")
+        with self.assertRaises(rawfile.RawError):
+            rawfile.read(self.path)
+
+    def test_wrong_count(self):
+        write_raw(self.path, self.names, self.rows)
+        with open(self.path, "rb") as handle:
+            data = handle.read().replace(b"No. Variables: 3", b"No. Variables: 4")
+        with open(self.path, "wb") as handle:
+            handle.write(data)
+        with self.assertRaises(rawfile.RawError):
+            rawfile.read(self.path)
+
+    def test_unknown_name(self):
+        write_raw(self.path, self.names, self.rows)
+        with self.assertRaises(rawfile.RawError):
+            rawfile.read(self.path, ["v(c)"])
+
+
+class Watch(unittest.TestCase):
+    """The logic watch of the whole-circuit runs, on short synthetic records."""
+
+    EDGES = [0.020, 0.040]
+
+    def setUp(self):
+        self.watch = system.StateWatch(["ready", "count_0"], self.EDGES)
+        self.times = np.array([0.0100, 0.0150, 0.0200, 0.0200001, 0.0250, 0.0300])
+        # vdd, vd, setq, clrq, q, ready, count_0
+        self.rows = np.tile([0.75, 0.75, 0.0, 0.0, 0.0, 0.75, 0.0], (len(self.times), 1))
+
+    def test_quiet(self):
+        self.assertIsNone(self.watch.scan(self.times, self.rows))
+
+    def test_flop_at_edge(self):
+        self.rows[3:, 6] = 0.75
+        self.assertIsNone(self.watch.scan(self.times, self.rows))
+
+    def test_flop_off_edge(self):
+        self.rows[4:, 6] = 0.75
+        self.assertEqual(self.watch.scan(self.times, self.rows), 4)
+
+    def test_flop_in_reset(self):
+        self.rows[4:, 1] = 0.0
+        self.rows[4:, 5] = 0.0
+        self.assertIsNone(self.watch.scan(self.times, self.rows))
+
+    def test_ready_falls_alone(self):
+        self.rows[4:, 5] = 0.0
+        self.rows[4:, 6] = 0.0
+        self.assertEqual(self.watch.scan(self.times, self.rows), 4)
+
+    def test_counter_follows_ready(self):
+        self.rows[3:, 5] = 0.0
+        self.rows[:, 6] = 0.75
+        self.rows[4:, 6] = 0.0
+        self.assertIsNone(self.watch.scan(self.times, self.rows))
+
+    def test_latch_set_by_setq(self):
+        self.rows[1:, 2] = 0.75
+        self.rows[2:, 4] = 0.75
+        self.assertIsNone(self.watch.scan(self.times, self.rows))
+
+    def test_latch_set_without_setq(self):
+        self.rows[2:, 4] = 0.75
+        self.assertEqual(self.watch.scan(self.times, self.rows), 2)
+
+    def test_latch_cleared_without_clrq(self):
+        self.rows[:, 4] = 0.75
+        self.rows[1:, 2] = 0.75
+        self.rows[4:, 4] = 0.0
+        self.assertEqual(self.watch.scan(self.times, self.rows), 4)
+
+    def test_latch_set_just_ahead_of_setq(self):
+        times = np.array([0.0, 10e-6, 11e-6, 20e-6, 200e-6])
+        rows = np.tile([0.75, 0.75, 0.0, 0.0, 0.0, 0.75, 0.0], (len(times), 1))
+        rows[1:, 4] = 0.75
+        rows[3:, 2] = 0.75
+        self.assertIsNone(self.watch.scan(times, rows))
+
+    def test_latch_waits_for_its_cause(self):
+        self.rows[5, 4] = 0.75
+        self.assertIsNone(self.watch.scan(self.times, self.rows))
+        later = np.array([0.0302, 0.0310])
+        self.assertEqual(self.watch.scan(later, np.tile(self.rows[5], (2, 1))), 5)
+
+    def test_latch_between_rails(self):
+        times = np.array([0.0, 1e-6, 2e-6, 4e-6, 9e-6, 12e-6])
+        rows = np.tile([0.75, 0.75, 0.0, 0.0, 0.0, 0.75, 0.0], (len(times), 1))
+        rows[2:, 4] = 0.375
+        self.assertEqual(self.watch.scan(times, rows), 2)
+
+    def test_latch_passing_through(self):
+        times = np.array([0.0, 1e-6, 2e-6, 3e-6, 9e-6])
+        rows = np.tile([0.75, 0.75, 0.75, 0.0, 0.0, 0.75, 0.0], (len(times), 1))
+        rows[2, 4] = 0.375
+        rows[3:, 4] = 0.75
+        self.assertIsNone(self.watch.scan(times, rows))
+
+    def test_continues_across_calls(self):
+        self.rows[4:, 6] = 0.75
+        self.assertIsNone(self.watch.scan(self.times[:4], self.rows[:4]))
+        self.assertEqual(self.watch.scan(self.times[4:], self.rows[4:]), 4)
+
+    def test_rewind(self):
+        self.watch.rewind(0.0250, self.rows[4])
+        later = self.rows[4:].copy()
+        later[1:, 6] = 0.75
+        self.assertEqual(self.watch.scan(self.times[4:], later), 1)
+
+    def test_wrong_columns(self):
+        with self.assertRaises(ValueError):
+            self.watch.scan(self.times, self.rows[:, :5])
+
+
+if __name__ == "__main__":
+    unittest.main()
