@@ -4,8 +4,9 @@ Design review
 The plan was reviewed once before any circuit existed, by reviewers who had only the
 specification and the plan. Each finding below was shown with a concrete case, and the plan was
 changed to fix it. A second set of cases from a reading of the plan and the specification
-follows as C1. The last column names the bench, row or run that covers the finding and what it
-gave in the latest run.
+follows as C1, and the findings of a reading of the first cut follow as D1 to D8. The last
+column names the bench, row or run that covers the finding and what it gave in the CI run of
+this commit.
 
 .. list-table::
    :header-rows: 1
@@ -22,20 +23,20 @@ gave in the latest run.
      - serious
      - SW2 limits its own current to 50 to 200 uA, so the fall takes 10 ms or less
      - pswitch bench rows sw2_sat and sw2_low, met at every corner (128 to 147 uA, 29.4 uA at
-       20 mV); system bench figure fall_ms (row fall_after_mc), not measured because the
-       whole-circuit transient stops before the first sample
+       20 mV); system bench figure fall_ms (row fall_after_mc): 1.88 to 3.62 ms where the
+       whole-circuit runs end, open at V_OC 1.3 V
    * - R2
      - RUN rose when MC fell, before P2, so the comparators read the unshared plate and the
        cell waited near V_OC (+1.9% in divide-by-8)
      - serious
      - P1 falls, P2 rises, then MC falls and RUN rises; SW2 conducts only while Q, RUN and P2
-     - rtl/sequencer.sv orders the gates; sequencer bench run_before_p2 is 0 at every corner; system bench p1p2_gap_us and
-       mc_after_p2_us not measured yet
+     - rtl/sequencer.sv orders the gates; sequencer bench run_before_p2 is 0 at every corner; system bench p1p2_gap_us under
+       1 ns where the runs end
    * - R3
      - slow_cold, V_OC 0.9 V: S2 with minimum-width long devices takes 22 to 190 ms to share
      - serious
      - S2 is sized to conduct (5/0.5 um or more)
-     - sampler bench figure share_settle_ms (row share_settle): 0.593 ms at slow_cold, V_OC
+     - sampler bench figure share_settle_us (row share_settle): 593 us at slow_cold, V_OC
        0.9 V, with S2 at 10/0.5 um
    * - R4
      - fast_hot, V_OC 1.3 V, dark start: the first sample after the detector's release came
@@ -44,7 +45,7 @@ gave in the latest run.
      - VD passes two flip-flops, and the first MC after a reset lasts ten clocks
      - rtl/sequencer.sv (ten MC clocks, checked in an Icarus run of the RTL and of the
        synthesised netlist); on transistors the sequencer bench gives 10 at every corner and at
-       0.6 V (row sequencer_first_mc); system and startup first_vh_err_pct not measured yet
+       0.6 V (row sequencer_first_mc); system and startup first_vh_err_pct -0.015 to -0.081 % where the runs end
    * - R5
      - symmetric comparator hysteresis put the rising trip over 0.64 V at 70 C, or the falling
        trip above the tracking floor at fast_hot, V_OC 0.9 V
@@ -53,7 +54,7 @@ gave in the latest run.
        rising one; bias ready by 0.50 V
      - detector bench: rise 0.584 to 0.614 V, fall 0.502 to 0.529 V, hysteresis 79.9 mV or
        more and no glitches in 89 of 90 mismatch runs (one stops, listed); bias_startup 0.487
-       V at worst; system vcell_min_v and vd_falls not measured yet
+       V at worst; system vcell_min_v 0.618 V or more and no VD falls where the runs end
    * - R6
      - DIV8 used unsynchronised could load a count that gives P1 with one clock of MC or less
      - minor
@@ -93,3 +94,57 @@ gave in the latest run.
      - SW2 conducts only while VCELL is above VSTO, by a nanoampere comparison that overrides Q
      - pswitch bench figure reverse_na (row sw2_reverse): met at tt and slow_cold, 10.2 nA at
        fast_hot (open); the whole-circuit lights-off case is not built yet (listed)
+   * - D1
+     - SW2's limit follows the bias current, but the power switch bench feeds ISW from an
+       ideal 10 nA and puts only 0.3 V across SW2; with the real 18.7 nA at fast_hot SW2 would
+       carry about 280 uA
+     - serious
+     - the bench is to take ISW from the bias block at the real operating points, and the
+       limit is to be set for the real bias spread
+     - open, listed as review_d1 in signoff/pending; sw2_sat and sw2_low still come from the
+       ideal 10 nA; the whole circuit's fall_after_mc and tracking_floor: fall_ms 1.88 to 3.62 ms and lowest cell voltage 0.618 V or more where the run ended
+   * - D2
+     - CMP_L's boost follows Q, which stays set through the open-load clocks, so the boost is
+       on for about a third of a period
+     - serious
+     - the boost is to follow ON (Q and RUN)
+     - open, listed as review_d2; controller_current from the system bench: no figure at V_OC 1.3 V; 95.7 nA at tt, V_OC 1.1 V
+   * - D3
+     - the sampler bench loads the cell with ideal stand-ins for the controller
+     - serious
+     - the sampler bench is to run with the real bias, comparators and power switch
+     - open, listed as review_d3; the whole circuit's first held value (first_vh_err_pct,
+       row first_sample) is measured with every block real: -0.015 to -0.081 % where the run ended
+   * - D4
+     - the storage drains into a dark cell through SW2 alone (10.2 nA at fast_hot)
+     - serious
+     - both switches held off from the well, or a blocking device added
+     - open: sw2_reverse is listed at 10.2 nA, and the whole-circuit lights-off case is listed
+       as lights_off
+   * - D5
+     - the whole circuit could not be simulated through its run: one diverged Newton
+       iteration over a fold leaves NaN for every retry
+     - serious
+     - benches/restart.py restarts each run from its last accepted point; the clock phase is a
+       PWL with corners after every edge (doc/notes/system-clock-edge-one-step.md); a watch on
+       the logic restarts the run where a solve lands in a state that its inputs cannot
+       explain (doc/notes/system-newton-wrong-state.md)
+     - every whole-circuit run now reaches its end; the runs at tt (V_OC 0.9 and 1.1 V) and slow_cold (0.9 and 1.3 V) end with figures, function_tt +0.179 %, while at V_OC 1.3 V (tt, fast_hot) the counter skips the first sample (doc/notes/system-count-skip-1v3.md, listed) and fast_hot at V_OC 0.9 V does not end in time (listed); the run costs more than the 20
+       CPU-min of the plan (row run_cost, listed, doc/notes/system-run-cost.md), and VH's
+       droop over each hold is not printed yet (review_d5_droop)
+   * - D6
+     - mismatch samples that stop were dropped from the rows' evidence
+     - serious
+     - every sample is to run to its end, none replaced
+     - open: detector tt sample 18 and sampler tt sample 20 at V_OC 1.3 V still stop, and
+       their rows are listed with the figures of the other samples
+   * - D7
+     - share_settle_ms read 0.0037 at fast_hot and was taken for a figure without its prefix
+     - minor
+     - the sampler bench prints share_settle_us; the row share_settle is 1000 us or less
+     - row share_settle: 593 us at slow_cold, V_OC 0.9 V
+   * - D8
+     - the README's CI time was not what a clean clone takes
+     - minor
+     - the README gives the time of a clean-clone run of .ci/run with an empty HOME
+     - README, Running it: 73 minutes for a clean clone of this code, with the runs that did not end stopped; about 95 minutes expected with the committed limits

@@ -26,38 +26,62 @@ held node sees almost no voltage and the 40 pF hold loses femtoamperes.
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` makes on this commit
-(`signoff run signoff/magvoc.toml`, report in build/signoff/magvoc/), on the schematic with
-estimated wire loads. Nothing is extracted yet and there is no model yet. Rows that are not met
-or not measured stand in signoff/pending with their reasons.
+Every figure below comes from the clean-clone CI run of this commit (`bash .ci/run`, which runs
+`signoff run signoff/magvoc.toml`; report in build/signoff/magvoc/report.json), on the schematic
+with estimated wire loads. Nothing is extracted yet and there is no model yet. Rows that are not
+met or not measured stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
+| Mean cell voltage, typical (function_tt) | within 3% of 0.7 V_OC | +0.179 % | tt, V_OC 1.1 V | met, schematic |
+| Mean cell voltage (mean_cell_voltage) | within 3% | +0.448 % at three of six points | slow_cold, V_OC 0.9 V | open: no figure at V_OC 1.3 V (tt, fast_hot); fast_hot 0.9 V does not end in time |
+| Mean cell voltage, slow (function_slow_0v9) | within 3% | +0.448 % | slow_cold, V_OC 0.9 V | met, schematic |
+| Mean cell voltage, fast (function_fast_1v3) | within 3% | no figure | fast_hot, V_OC 1.3 V | open: the counter skips the first sample |
+| Controller current (controller_current) | 200 nA or less | no figure at V_OC 1.3 V; 95.7 nA at 1.1 V | tt | open: the counter skips the first sample |
+| Start-up from a dark cell (startup) | 2 periods or less | 0.934 | slow_cold, V_OC 0.9 V | met, schematic |
 | V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.640 % | fast_hot, V_OC 1.3 V | met, schematic |
-| V_M,ref with mismatch (vmref_mismatch) | within 1% | -0.638 % in 59 of 60 runs | tt, V_OC 1.3 V | open: one run stops (timestep too small) |
+| V_M,ref with mismatch (vmref_mismatch) | within 1% | 59 of 60 runs within | tt, V_OC 1.3 V | open: one run stops (timestep too small) |
 | Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA | fast_hot, V_OC 1.3 V | met, schematic |
-| Detector rising trip (detector_rise) | 0.60 V +/- 40 mV | 0.584 to 0.614 V in 89 of 90 runs | all corners, 30 samples | open: one run stops |
-| Detector hysteresis (detector_hysteresis) | 40 mV or more | 79.9 mV in 89 of 90 runs | all corners, 30 samples | open: one run stops |
-| Detector falling trip (detector_fall, ours) | 0.575 V or less | 0.529 V in 89 of 90 runs | all corners, 30 samples | open: one run stops |
-| Bias start-up (bias_startup) | 0.50 V or less | 0.487 V | slow_cold, fast ramp | met, schematic |
-| Mean cell voltage (function_tt, mean_cell_voltage, function_*) | within 3% of 0.7 V_OC | not measured | | open: the whole-circuit transient stops before the first sample |
-| Start-up from a dark cell (startup) | 2 periods or less | not measured | | open: the transient stops at 23 ms |
-| Controller current (controller_current) | 200 nA or less | not measured | | open: the transient stops at 150 ms |
-| Share settling (share_settle, ours) | 1 ms or less | 0.593 ms | slow_cold, V_OC 0.9 V | met, schematic |
-| SW2 limit at 0.3 V (sw2_sat, ours) | 50 to 200 uA | 128 to 147 uA | all corners | met, schematic |
-| SW2 at 20 mV (sw2_low, ours) | 25 uA or more | 29.4 uA | slow_cold | met, schematic |
+| Detector rising trip, hysteresis (detector_rise, detector_hysteresis) | 0.60 V +/- 40 mV, 40 mV or more | 89 of 90 runs within | all corners, 30 samples | open: one run stops |
+| Bias start-up (bias_startup) | 0.50 V or less | 0.487 V | slow_cold | met, schematic |
+| Fall after MC (fall_after_mc, ours) | 10 ms or less | 3.62 ms | slow_cold, V_OC 1.3 V | open: no figure at V_OC 1.3 V (tt, fast_hot) |
+| First held value (first_sample, ours) | within 1% | -0.081 % | slow_cold, V_OC 1.3 V | open: as above |
+| Tracking floor (tracking_floor, ours) | 0.58 V or more | 0.618 V | tt, V_OC 0.9 V | open: as above |
+| Run cost (run_cost, ours) | 20 CPU-min or less | 49 to 69 CPU-min | all runs | missed |
+| Share settling (share_settle, ours) | 1000 us or less | 593 us | slow_cold, V_OC 0.9 V | met, schematic |
+| SW2 limit at 0.3 V (sw2_sat, ours) | 50 to 200 uA | 128 to 147 uA | all corners | met, schematic (ISW from an ideal source) |
+| SW2 at 20 mV (sw2_low, ours) | 25 uA or more | 29.4 uA | slow_cold | met, schematic (ISW from an ideal source) |
 | Storage into a dark cell (sw2_reverse, ours) | 1 nA or less | 10.2 nA | fast_hot | missed, schematic |
-| CMP_L tail (wcmp_tail, ours) | 100 mV or more | 108 mV | slow_cold, VDD 0.60 V | met, schematic |
-| CMP_L boosted delay (wcmp_delay, ours) | -25 to 50 us | -0.23 to 7.7 us | all corners | met, schematic |
+| CMP_L tail and boosted delay (wcmp_tail, wcmp_delay, ours) | 100 mV or more, -25 to 50 us | 108 mV, -0.23 to 7.7 us | all corners | met, schematic |
 | Block currents at tt, V_OC 1.3 V (ours) | 10, 25, 30 nA | bias 5.5, detector 22.8, comparators 14.9 nA | tt | met, schematic |
-| Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks, RUN never before P2 | 10, 5 and 0 at the corner's supply and at 0.6 V | all corners | met, schematic |
+| Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks, RUN never before P2 | 10, 5 and 0 | all corners | met, schematic |
 
-The sequencer's bench needs first-order integration and extra time points after every input
-edge to sequence correctly on the kit's flip-flops (doc/notes/sequencer-transient-stall.md), and the
-whole-circuit transient stops at the first fast regenerative event (doc/notes/
-sequencer-flipflop-low-supply.md and system-abort-nan.md), so the binding whole-circuit rows
-have no figure yet. The stretch row of 98% tracking efficiency cannot be met with the bench's
-cell (its maximum power point is at 0.756 V_OC) and waits for the model.
+The whole-circuit figures at tt, V_OC 0.9 V, slow_cold, V_OC 0.9 and 1.3 V, and tt, V_OC 1.1 V
+come from runs that reached their end. At V_OC 1.3 V, at tt and at fast_hot, the sequencer's
+counter jumps past the count of the first sample at a clock edge, so MC falls with VH empty,
+SW2 pulls the cell down and the detector resets the sequencer, over and over
+(doc/notes/system-count-skip-1v3.md); whether the jump is a hold race of the counter or a
+numerical wrong state is not settled yet. The stretch row of 98% tracking efficiency cannot be
+met with the bench's cell (its maximum power point is at 0.756 V_OC) and waits for the model.
+
+## Whole-circuit runs
+
+The system and startup benches (benches/system.py) run the whole controller from a dark cell,
+every block on the kit's transistors and the sequencer as its synthesised kit cells. ngspice
+cannot carry such a run through a fold by itself: the kit's PSP 103 under OSDI has no voltage
+limiting, and a failed Newton solve is retried from its own diverged iterate. The runner
+(benches/restart.py) therefore streams each segment's raw file and stops ngspice at the first
+NaN, then starts a fresh segment from the last accepted row with `.ic` on every node and every
+source shifted by the start time. A retry can also converge into the wrong state, so a watch on
+the logic (flip-flops change only after a rising CLK edge or in reset, the window latch only
+while SETQ or CLRQ asserts, and never sits between the rails) stops the segment at the first
+such row and restarts before it. The clock phase is a PWL with explicit corners after every
+edge, because ngspice drops the end-of-edge breakpoint of a periodic pulse at some periods.
+Each run prints its CPU time, restarts and accepted points (cpu_min, restarts, points).
+
+A run costs 49 to 69 CPU-min on one thread (56 at tt, V_OC 1.1 V), against the 20 CPU-min that the plan budgets,
+because nearly every window event costs one to three restarts of about 4 CPU-s
+(doc/notes/system-run-cost.md). That is listed as the project's row run_cost.
 
 ## Ports
 
@@ -77,7 +101,7 @@ cell (its maximum power point is at 0.756 V_OC) and waits for the model.
 |---|---|
 | spice/ | one block a file, and the top level magvoc.spice |
 | rtl/sequencer.sv | the sequencer, synthesised by `make rtl` into kit standard cells |
-| benches/ | ngspice testbenches, one per row group, and the bench's PV cell |
+| benches/ | ngspice testbenches, one per row group, the bench's PV cell, and the whole-circuit runner with its figures (system.py, restart.py, figures.py, rawfile.py) |
 | scripts/ | the synthesis script and the netlist writer |
 | signoff/ | the locked limits, our configuration and the list of open items |
 | doc/design_review.rst | the review findings and what covers each |
@@ -97,8 +121,11 @@ make test         # the project's own tests
 make              # the whole circuit at tt, printing its figures
 ```
 
-In the CI run of this commit `.ci/run` took 16 minutes on 8 cores (79 minutes of CPU), and the
-longest single run was the sequencer bench, about 12 minutes a corner on one thread. The
-whole-circuit transient (benches/system.spice) stops within about a minute at every corner, so
-its full length is not known yet; the budget is 10 minutes on one thread for 1 s of divide-by-8
-operation.
+A clean clone with an empty HOME (`bash .ci/run` with CI=true) took 73 minutes of wall time on
+8 cores for this commit's code. In that run the fast_hot, V_OC 0.9 V system run was stopped after
+34 minutes, at 0.45 s of its 1 s, and three system runs at the corners' own supplies were
+stopped too; the committed configuration drops those three (every system row now runs at V_OC
+0.9 and 1.3 V) and stops a system run after 90 minutes, so the fast_hot, V_OC 0.9 V run ends
+there and a clean clone is expected to take about 95 minutes. That is an estimate from the run's
+parts, not a measured run. The longest run that ended was the system bench at slow_cold, V_OC
+1.3 V: 73 minutes of wall time, 69 CPU-min.

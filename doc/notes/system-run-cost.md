@@ -34,7 +34,7 @@ corners and the watch guards the logic. Dense time points after a restart (every
 
 With the chosen settings (tmax 20 us, trap with xmu 0.49, reltol 1e-3, abstol 1e-12, chgtol
 1e-14) tracking costs about 6 CPU-s per simulated ms, so the 0.44 s of tracking in a run costs
-about 45 CPU-min, and the whole run about 55.
+about 45 CPU-min. In the CI run the whole runs took 49 to 69 CPU-min (56 at tt, V_OC 1.1 V).
 
 ## What would bring it down
 
