@@ -100,14 +100,11 @@ class StateWatch:
         changed = high[1:] != high[:-1]
         both_live = live[1:] & live[:-1]
         excused = vd_low[1:] | vd_low[:-1] | self.near_edge(all_times[1:])
-        others = changed[:, 5:]
         if ready is not None:
-            ready_changed = changed[:, ready].copy()
-            others = np.delete(changed, ready, axis=1)[:, 5:]
-            others = others & ~(~high[:-1, ready])[:, None]
-            flops = (others.any(axis=1) | ready_changed) & both_live & ~excused
+            others = np.delete(changed, ready, axis=1)[:, 5:] & high[:-1, ready][:, None]
+            flops = (others.any(axis=1) | changed[:, ready]) & both_live & ~excused
         else:
-            flops = others.any(axis=1) & both_live & ~excused
+            flops = changed[:, 5:].any(axis=1) & both_live & ~excused
         broken.append(np.flatnonzero(flops))
 
         # The latch may settle a little ahead of the comparator that sets or clears it, when a
@@ -119,9 +116,8 @@ class StateWatch:
             self.pending.append((all_times[index + 1], base + index, cause))
         latch = []
         for when, row, cause in list(self.pending):
-            following = (all_times >= all_times[0]) & (all_times <= when + self.LEAD)
-            preceding = (all_times >= when - self.SETTLE) & following
-            if high[preceding, cause].any():
+            around = (all_times >= when - self.SETTLE) & (all_times <= when + self.LEAD)
+            if high[around, cause].any():
                 self.pending.remove((when, row, cause))
             elif all_times[-1] > when + self.LEAD:
                 latch.append(row - base)
@@ -141,8 +137,8 @@ class StateWatch:
                 self.mid_since = None
                 break
 
-        found = [(int(rows.min()), rule) for rows, rule in
-                 zip(broken, ("flip-flop", "latch", "latch between rails")) if rows.size]
+        found = [(int(where.min()), rule) for where, rule in
+                 zip(broken, ("flip-flop", "latch", "latch between rails")) if where.size]
         if not found:
             return None
         first, self.reason = min(found)
