@@ -17,16 +17,9 @@ vstore vstore 0 {vsto}
 
 * 50 Hz clock from a source that runs on the cell node, through a kit inverter
 * The runner writes the phase source (node phase) as a PWL with 1 ns edges and extra corners
-* after each edge. The edges at the flip-flops must stay near a nanosecond: a slow edge lets
-* the kit flip-flops race through both latches.
+* after each edge. The clock inverter is in magvoc_fixture_cells.spice.
 bclock clockin 0 v = v(vdd) * v(phase)
-xclock clk clockin vdd 0 sg13g2_inv_1
 
 * reference, 100 mV behind 100 kohm
 vref vrefsource 0 0.1
 rref vrefsource vref 100k
-
-* divide-by-8 held high by a kit inverter with its input at VSS
-xdiv8 div8 0 vdd 0 sg13g2_inv_1
-
-xdut vcell vdd vsto 0 clk vref div8 magvoc

@@ -22,10 +22,13 @@ import numpy as np
 import rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
+FLAT_START = "**************** uncommented deck **************"
+FLAT_END = "****************** complete deck ***************"
+DEBUG_DUMPS = ("debug-out.txt", "debug-out2.txt", "debug-out3.txt", "debug-out4.txt")
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # nodes held by ideal sources in the fixture, which take no .ic
-DRIVEN = {"v(vstore)", "v(phase)", "v(clockin)", "v(vrefsource)"}
+DRIVEN = {"v(dense)", "v(vstore)", "v(phase)", "v(clockin)", "v(vrefsource)"}
 
 
 @dataclass
@@ -38,6 +41,15 @@ class Settings:
     segment_span: float = 200e-3
     max_segments: int = 2000
     keep_states: bool = False
+    ammeters: tuple = ()
+    # after a NaN the restart takes short steps through the event that failed
+    dense_step: float = 1e-6
+    dense_span: float = 20e-6
+    # after a wrong logic state, or a restart that made no progress, a short stretch runs with
+    # a stiffly stable method and tighter tolerances
+    rescue_options: str = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-14"
+    rescue_span: float = 1e-3
+    rescue_reasons: tuple = ("flip-flop", "counter")
 
 
 @dataclass
@@ -52,20 +64,101 @@ class Result:
     log: list = field(default_factory=list)
 
 
-def spiceinit(folder, debug=True):
+def spiceinit(folder, debug=True, dumps=False):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"] + (["set ngdebug"] if debug else [])
     lines += [f"osdi {kit / name}" for name in KIT_OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
+    # ngdebug also dumps the expanded deck at every restart, which only flatten() reads
+    if debug and not dumps:
+        for name in DEBUG_DUMPS:
+            dump = folder / name
+            if not dump.is_symlink():
+                dump.unlink(missing_ok=True)
+                dump.symlink_to(os.devnull)
 
-def top_level(folder):
-    """The top level without its block includes, which $SIGNOFF_NETLIST replaces."""
+
+def top_level(folder, ammeters=()):
+    """The top level without its block includes, which $SIGNOFF_NETLIST replaces.
+
+    Each instance named in ammeters gets a zero-volt source in series with its first pin (the
+    supply), read as i(v.xdut.vmeter_NAME).
+    """
     source = (ROOT / "spice/magvoc.spice").read_text().splitlines()
-    kept = [line for line in source if not line.lower().startswith(".include")]
+    kept = []
+    for line in source:
+        if line.lower().startswith(".include"):
+            continue
+        fields = line.split()
+        if fields and fields[0].lower() in ammeters:
+            name = fields[0].lower()
+            kept.append(f"vmeter_{name} {fields[1]} {fields[1]}_{name} 0")
+            line = " ".join([fields[0], f"{fields[1]}_{name}"] + fields[2:])
+        kept.append(line)
+    missing = set(ammeters) - {line.split()[0].lower() for line in kept if line.split()}
+    if missing:
+        raise ValueError(f"no instance {', '.join(sorted(missing))} in the top level")
     path = folder / "magvoc_top.spice"
     path.write_text("\n".join(kept) + "\n")
     return path
+
+
+def flatten(folder, top):
+    """The controller and the fixture's kit cells as one flat netlist, each model card once.
+
+    Every kit transistor carries its own copies of the kit's model cards, and expanding them
+    takes about 1.7 of the 2.4 CPU-s that a restart costs before its first step. We expand the
+    circuit once, from the deck dump that ngdebug writes, and give instances with identical
+    cards one shared card.
+    """
+    work = folder / "flatten"
+    work.mkdir(exist_ok=True)
+    spiceinit(work, debug=True, dumps=True)
+    deck = work / "flatten.sp"
+    deck.write_text("\n".join([
+        "* magvoc flattened once for the segments",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {top}",
+        f".include {ROOT / 'benches/magvoc_fixture_cells.spice'}",
+        ".control",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
+    dump = work / "debug-out3.txt"
+    if done.returncode != 0 or not dump.exists():
+        raise RuntimeError(f"flattening failed (exit {done.returncode}); see {work}")
+
+    text = dump.read_bytes().decode("latin-1")
+    marker = text.find(FLAT_END)
+    if not text.startswith(FLAT_START) or marker < 0:
+        raise RuntimeError(f"{dump}: not an ngdebug deck dump")
+    body = []
+    for line in text[:marker].splitlines()[1:]:
+        fields = line.split(None, 2)
+        if len(fields) == 3 and fields[0].isdigit() and fields[1].isdigit():
+            body.append(fields[2].rstrip())
+
+    cards = {}
+    names = {}
+    for line in body:
+        if line.lower().startswith(".model"):
+            _, name, card = line.split(None, 2)
+            shared = cards.setdefault(card, f"flatmodel{len(cards)}")
+            names[name] = shared
+    elements = [" ".join(names.get(token, token) for token in line.split())
+                for line in body if not line.startswith((".", "*"))]
+    if not elements or not cards:
+        raise RuntimeError(f"{dump}: no elements or no models")
+    flat = folder / "magvoc_flat.spice"
+    flat.write_text("\n".join([f".model {name} {card}" for card, name in cards.items()]
+                              + elements) + "\n")
+    for dump_file in work.glob("debug-out*.txt"):
+        dump_file.unlink()
+    return flat
 
 
 def clock_phase(start, stop, half_period=10e-3, edge=1e-9):
@@ -92,19 +185,27 @@ def clock_phase(start, stop, half_period=10e-3, edge=1e-9):
     return " ".join(f"{float(time)!r} {float(value):g}" for time, value in pairs)
 
 
-def write_deck(path, start, settings, state, saved, top):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+def write_deck(path, start, settings, state, saved, flat, mode="plain"):
+    """One segment's deck; mode is plain, dense (short steps first) or rescue.
+
+    The header's corner settings are kept; its model libraries are already in the flat netlist.
+    """
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
+    corner = [line for line in header if not line.lower().startswith((".lib", ".include"))]
     lines = [
         f"* magvoc whole circuit from {start:.9g} s",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {top}",
+        *corner,
+        f".include {flat}",
         f".param tshift={start!r}",
         f".include {ROOT / 'benches/magvoc_fixture.spice'}",
         f"vphase phase 0 pwl({clock_phase(start, settings.tstop)})",
-        f".option {settings.options}",
+        f".option {settings.rescue_options if mode == 'rescue' else settings.options}",
     ]
+    if mode == "dense":
+        # breakpoints every dense_step hold the steps short
+        count = int(round(settings.dense_span / settings.dense_step))
+        corners = " ".join(f"{step * settings.dense_step!r} 0" for step in range(count + 1))
+        lines.append(f"vdense dense 0 pwl({corners})")
     if state is None:
         lines.append(".ic v(vsto)={vsto}")
     else:
@@ -113,7 +214,8 @@ def write_deck(path, start, settings, state, saved, top):
     if saved:
         lines.append(".save " + " ".join(saved))
     uic = " uic" if state is None else ""
-    stop = min(settings.tstop, start + settings.segment_span) - start
+    span = settings.rescue_span if mode == "rescue" else settings.segment_span
+    stop = min(settings.tstop, start + span) - start
     lines.append(f".tran {settings.tstep!r} {stop!r} 0 {settings.tmax!r}{uic}")
     lines.append(".end")
     path.write_text("\n".join(lines) + "\n")
@@ -220,7 +322,7 @@ def run(folder, settings, keep, done=None, watch=None, initial=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, settings.nan_reports > 0)
-    top = top_level(folder)
+    flat = flatten(folder, top_level(folder, settings.ammeters))
 
     start = 0.0
     state = None
@@ -230,7 +332,7 @@ def run(folder, settings, keep, done=None, watch=None, initial=None):
         saved = [name for name in state] + [name for name in keep if name not in state]
     pieces = []
     result = Result(names=["time"] + list(keep), rows=np.empty((0, len(keep) + 1)))
-    stuck = 0
+    mode = "plain"
 
     while True:
         if result.segments >= settings.max_segments:
@@ -239,7 +341,7 @@ def run(folder, settings, keep, done=None, watch=None, initial=None):
         index = result.segments
         deck = folder / f"segment{index:04d}.sp"
         raw = folder / f"segment{index:04d}.raw"
-        write_deck(deck, start, settings, state, saved, top)
+        write_deck(deck, start, settings, state, saved, flat, mode)
         segment = Segment(folder, deck, raw, settings, start, watch).run()
         result.segments += 1
         result.cpu_s += segment.cpu
@@ -253,14 +355,23 @@ def run(folder, settings, keep, done=None, watch=None, initial=None):
         last = rawfile.last_finite(rows)
         if segment.bad_row is not None:
             last = min(last, segment.bad_row - 1)
+        # the same deck would fail the same way, so a segment without progress is run once
+        # more as a rescue, and the run ends if that makes none either
         if last < 1:
-            stuck += 1
-            if stuck > 2 or segment.bad_row is None:
+            result.restarts += 1
+            if mode == "rescue":
                 result.ended = f"segment {index} from {start:.6g} s made no progress ({reason})"
                 break
-            last = 1
-        else:
-            stuck = 0
+            mode = "rescue"
+            if watch is not None and np.isfinite(rows[0]).all():
+                column = {name: position for position, name in enumerate(names)}
+                watch.rewind(start, rows[0, [column[name] for name in watch.columns]])
+            print(f"segment {index}: no progress from {start:.6f} s, {reason}, "
+                  f"{segment.cpu:.1f} CPU-s", flush=True)
+            for stale in folder.glob(f"segment{index:04d}.*"):
+                if stale.suffix != ".log":
+                    stale.unlink()
+            continue
         if saved is None:
             saved = [name for name in names[1:] if "#" not in name]
 
@@ -295,6 +406,12 @@ def run(folder, settings, keep, done=None, watch=None, initial=None):
         start = end
         if reason in ("nan", "timestep", "watch"):
             result.restarts += 1
+        if reason == "watch" and watch.reason in settings.rescue_reasons:
+            mode = "rescue"
+        elif reason == "nan":
+            mode = "dense"
+        else:
+            mode = "plain"
         for stale in folder.glob(f"segment{index:04d}.*"):
             if stale.suffix != ".log":
                 stale.unlink()

@@ -19,6 +19,9 @@ PERIOD = 16 * 20e-3
 LIGHT_ON = 1e-3
 SHARE_RATIO = 0.6895
 TARGET_RATIO = 0.7
+COUNT_BITS = 7
+HOLD_SETTLE = 2e-3
+HOLD_GUARD = 10e-6
 
 KEEP = {
     "vcell": "v(vcell)",
@@ -31,7 +34,11 @@ KEEP = {
     "setq": "v(xdut.setq)",
     "q": "v(xdut.q)",
     "ictl": "i(vctl)",
+    "icmph": "i(v.xdut.vmeter_xcmph)",
+    "icmpl": "i(v.xdut.vmeter_xcmpl)",
 }
+COMPARATORS = ("xcmph", "xcmpl")
+HELD_CAPACITANCE = 40e-12
 
 
 class StateWatch:
@@ -39,7 +46,8 @@ class StateWatch:
 
     A flip-flop may change only within a short time after a rising CLK edge or while its reset
     (VD, or ready for the counter) is low, and the window latch only while CMP_H or CMP_L
-    asserts. The latch may not sit between the rails for longer than a few microseconds.
+    asserts. The latch may not sit between the rails for longer than a few microseconds. Across
+    one rising edge the period counter moves on by one or returns to zero.
     """
 
     SETTLE = 20e-6
@@ -57,6 +65,9 @@ class StateWatch:
         self.base = 0
         self.reason = ""
         self.pending = []
+        self.counter = [self.columns.index(f"v(xdut.xseq.count_{bit})")
+                        for bit in range(COUNT_BITS) if f"count_{bit}" in self.flops]
+        self.settled = None
 
     def rewind(self, time, values):
         """Start again from an accepted row, which is row 0 of the next rows scanned."""
@@ -64,6 +75,7 @@ class StateWatch:
         self.mid_since = None
         self.base = 0
         self.pending = []
+        self.settled = None
 
     def near_edge(self, times):
         position = np.searchsorted(self.clock_edges, times, side="right") - 1
@@ -126,6 +138,7 @@ class StateWatch:
 
         fraction = all_rows[:, 4] / np.maximum(vdd, 1e-9)
         middle = live & (fraction > 0.2) & (fraction < 0.8)
+        stuck = []
         for index in range(1, len(all_times)):
             if not middle[index]:
                 self.mid_since = None
@@ -133,16 +146,43 @@ class StateWatch:
             if self.mid_since is None:
                 self.mid_since = (all_times[index], base + index - 1)
             elif all_times[index] - self.mid_since[0] > self.MIDRAIL:
-                broken.append(np.array([self.mid_since[1] - base]))
+                stuck.append(self.mid_since[1] - base)
                 self.mid_since = None
                 break
+        broken.append(np.array(stuck, dtype=int))
+
+        broken.append(np.array(self.count_steps(all_times, high, live, base), dtype=int))
 
         found = [(int(where.min()), rule) for where, rule in
-                 zip(broken, ("flip-flop", "latch", "latch between rails")) if where.size]
+                 zip(broken, ("flip-flop", "latch", "latch between rails", "counter")) if where.size]
         if not found:
             return None
         first, self.reason = min(found)
         return base + first
+
+
+    def count_steps(self, times, high, live, base):
+        """Rows (from base) just after an edge across which the counter did not step by one."""
+        if len(self.counter) != COUNT_BITS:
+            return []
+        ready = self.columns.index("v(xdut.xseq.ready)") if "ready" in self.flops else 1
+        count = (high[:, self.counter] * (1 << np.arange(COUNT_BITS))).sum(axis=1)
+        running = live & high[:, 1] & high[:, ready]
+        settled = ~self.near_edge(times)
+        broken = []
+        for index in range(1, len(times)):
+            if not running[index]:
+                self.settled = None
+                continue
+            if not settled[index]:
+                continue
+            row = base + index - 1
+            if self.settled is not None and count[index] != self.settled[0]:
+                allowed = ((self.settled[0] + 1) % (1 << COUNT_BITS), 0)
+                if count[index] not in allowed:
+                    broken.append(self.settled[1] + 1 - base)
+            self.settled = (int(count[index]), row)
+        return broken
 
 
 def clock_edges(stop, half_period=10e-3):
@@ -199,6 +239,8 @@ def measure_system(wave, voc):
     result = [("vcell_err_pct", 100 * (mean_cell / (TARGET_RATIO * voc) - 1))]
 
     result.append(("ictl_na", 1e9 * figures.mean(time, wave["ictl"], second, third)))
+    comparators = wave["icmph"] + wave["icmpl"]
+    result.append(("comparators_na", 1e9 * figures.mean(time, comparators, second, third)))
 
     held = figures.value_at(time, wave["vh"], mc_fall[0] + 5e-3)
     result.append(("first_vh_err_pct", 100 * (held / (SHARE_RATIO * voc) - 1)))
@@ -215,6 +257,17 @@ def measure_system(wave, voc):
         result.append(("fall_ms", 1e3 * (figures.first_after(releases, fall) - fall)))
 
     result.append(("vcell_min_v", figures.minimum(time, wave["vcell"], mc_fall[0], end)))
+
+    # VH holds from the share until P1 of the next sample connects the 7-unit plate to T985
+    p1_rises = figures.crossings(time, wave["p1"], half, rising=True)
+    p2_rises = figures.crossings(time, wave["p2"], half, rising=True)
+    for sample in (first, second):
+        held_from = figures.first_after(p2_rises, sample) + HOLD_SETTLE
+        held_to = figures.first_after(p1_rises, held_from) - HOLD_GUARD
+        droop = (figures.value_at(time, wave["vh"], held_to)
+                 - figures.value_at(time, wave["vh"], held_from))
+        result.append(("vh_droop_mv", 1e3 * droop))
+        result.append(("vh_leak_fa", 1e15 * HELD_CAPACITANCE * droop / (held_to - held_from)))
 
     drops = figures.crossings(time, wave["vd"], half, rising=False)
     result.append(("vd_falls", int(np.count_nonzero(drops > first))))
@@ -266,7 +319,8 @@ def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"]) / "segments"
 
     settings = restart.Settings(tstop=1.05 if bench == "system" else 0.75,
-                                keep_states=bool(os.environ.get("MAGVOC_KEEP_STATES")))
+                                keep_states=bool(os.environ.get("MAGVOC_KEEP_STATES")),
+                                ammeters=COMPARATORS)
     flops = sequencer_flops(Path(__file__).resolve().parent.parent / "build/rtl/sequencer.spice")
     watch = StateWatch(flops, clock_edges(settings.tstop))
     started = wallclock.time()

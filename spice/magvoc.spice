@@ -19,7 +19,8 @@ xsampler VDD T985 P1 P2 VH VSS sampler
 
 * window
 xcmph VDD T970 VH SETQ VSS NB PB VSS wcmp
-xcmpl VDD VH VDD CLRQ Q NB PB VSS wcmp
+* CMP_L is boosted only while SW2 conducts, not through the open-load clocks
+xcmpl VDD VH VDD CLRQ ON NB PB VSS wcmp
 xlatch VDD SETQ CLRQ Q VSS latch
 
 * timing

@@ -109,6 +109,7 @@ RELEASE = 0.060
 SAMPLES = (0.300, 0.620, 0.940)
 GAP = 3e-6
 MC_DELAY = 5e-6
+HOLD_LEAKS = (-100e-15, 60e-15)
 
 
 def whole_run():
@@ -116,7 +117,8 @@ def whole_run():
     mc_falls = [sample + GAP + MC_DELAY for sample in SAMPLES]
     releases = [mc_falls[1] + 4e-3, mc_falls[2] + 6e-3]
     dip = 0.5
-    edges = [RELEASE, *SAMPLES, *mc_falls, *releases, 0.8, 0.81]
+    edges = [RELEASE, *SAMPLES, *mc_falls, *releases, 0.8, 0.81,
+             *(sample - 0.02 for sample in SAMPLES)]
     time = dense(*edges, *(sample + GAP for sample in SAMPLES))
     vdd = np.full_like(time, 0.75)
     mc_open = [(RELEASE, mc_falls[0])] + [(fall + 0.22, fall + 0.32) for fall in mc_falls[:2]]
@@ -130,13 +132,21 @@ def whole_run():
     vcell = np.where((time > 0.7) & (time < 0.7 + 20e-6), 0.65, vcell)
 
     vd = pulses(time, [(RELEASE, 0.8), (0.81, 1.2)], 0.75)
+    # VH leaks away after the first share and creeps up after the second
     vh = np.full_like(time, 0.6895 * VOC * 0.995)
+    for (shared, next_sample), leak in zip(zip(SAMPLES, SAMPLES[1:]), HOLD_LEAKS):
+        held = (time >= shared + GAP) & (time < next_sample + GAP)
+        since = np.minimum(time, next_sample - 0.02) - (shared + GAP)
+        vh = np.where(held, vh + leak / 40e-12 * since, vh)
     setq = pulses(time, [(fall - 0.1, release) for fall, release in zip(mc_falls[1:], releases)],
                   0.75)
     ictl = np.where(time < SAMPLES[1], 50e-9, 150e-9)
     ictl = np.where(time >= SAMPLES[2], 50e-9, ictl)
+    icmph = np.full_like(time, 10e-9)
+    icmpl = np.where((time >= SAMPLES[1]) & (time < SAMPLES[2]), 20e-9, 5e-9)
     return {"time": time, "vdd": vdd, "vcell": vcell, "vh": vh, "mc": mc, "p1": p1, "p2": p2,
-            "vd": vd, "setq": setq, "q": np.zeros_like(time), "ictl": ictl}
+            "vd": vd, "setq": setq, "q": np.zeros_like(time), "ictl": ictl,
+            "icmph": icmph, "icmpl": icmpl}
 
 
 class SystemFigures(unittest.TestCase):
@@ -153,6 +163,20 @@ class SystemFigures(unittest.TestCase):
         self.assertAlmostEqual(got["mc_after_p2_us"], MC_DELAY * 1e6, delta=0.2)
         self.assertAlmostEqual(got["vcell_min_v"], 0.65, delta=1e-6)
         self.assertEqual(got["vd_falls"], 1)
+
+    def test_comparators_current(self):
+        got = dict(system.measure_system(self.wave, VOC))
+        self.assertAlmostEqual(got["comparators_na"], 30.0, delta=0.1)
+
+    def test_hold_droop_both_signs(self):
+        got = system.measure_system(self.wave, VOC)
+        leaks = [value for name, value in got if name == "vh_leak_fa"]
+        droops = [value for name, value in got if name == "vh_droop_mv"]
+        np.testing.assert_allclose(leaks, [-100.0, 60.0], rtol=0.01)
+        held = [later - 0.02 - 10e-6 - (sample + GAP + 2e-3)
+                for sample, later in zip(SAMPLES, SAMPLES[1:])]
+        expected = [1e3 * leak / 40e-12 * span for leak, span in zip(HOLD_LEAKS, held)]
+        np.testing.assert_allclose(droops, expected, rtol=0.01)
 
     def test_both_falls_printed(self):
         falls = [value for name, value in system.measure_system(self.wave, VOC)
@@ -336,6 +360,7 @@ class Watch(unittest.TestCase):
         rows = np.tile([0.75, 0.75, 0.0, 0.0, 0.0, 0.75, 0.0], (len(times), 1))
         rows[2:, 4] = 0.375
         self.assertEqual(self.watch.scan(times, rows), 2)
+        self.assertEqual(self.watch.reason, "latch between rails")
 
     def test_latch_passing_through(self):
         times = np.array([0.0, 1e-6, 2e-6, 3e-6, 9e-6])
@@ -358,6 +383,61 @@ class Watch(unittest.TestCase):
     def test_wrong_columns(self):
         with self.assertRaises(ValueError):
             self.watch.scan(self.times, self.rows[:, :5])
+
+
+class CounterWatch(unittest.TestCase):
+    """The counter rule of the watch: one step, or back to zero, across each rising edge."""
+
+    EDGES = [0.020, 0.040, 0.060]
+    FLOPS = ["ready"] + [f"count_{bit}" for bit in range(7)]
+
+    def setUp(self):
+        self.watch = system.StateWatch(self.FLOPS, self.EDGES)
+        self.times = np.array([0.015, 0.020, 0.0200001, 0.025, 0.040, 0.0400001, 0.045,
+                               0.060, 0.0600001, 0.065])
+
+    def record(self, counts, vd=None):
+        """Rows for counts given before the first edge, after it, after the second, third."""
+        rows = np.zeros((len(self.times), 5 + len(self.FLOPS)))
+        rows[:, 0] = rows[:, 1] = rows[:, 5] = 0.75
+        if vd is not None:
+            rows[:, 1] = vd
+        steps = [0, 0, 1, 1, 1, 2, 2, 2, 3, 3]
+        for row, step in enumerate(steps):
+            for bit in range(7):
+                rows[row, 6 + bit] = 0.75 * ((counts[step] >> bit) & 1)
+        return rows
+
+    def test_counts_up(self):
+        self.assertIsNone(self.watch.scan(self.times, self.record([8, 9, 10, 11])))
+
+    def test_wraps_to_zero(self):
+        self.assertIsNone(self.watch.scan(self.times, self.record([126, 127, 0, 1])))
+
+    def test_short_period_to_zero(self):
+        self.assertIsNone(self.watch.scan(self.times, self.record([14, 15, 0, 1])))
+
+    def test_skip_caught_before_its_edge(self):
+        # 8 to 11 at the second edge: restart from the last settled row before it
+        self.assertEqual(self.watch.scan(self.times, self.record([7, 8, 11, 12])), 4)
+        self.assertEqual(self.watch.reason, "counter")
+
+    def test_bit_kept_caught(self):
+        self.assertEqual(self.watch.scan(self.times, self.record([1, 3, 4, 5])), 1)
+
+    def test_step_back_caught(self):
+        self.assertEqual(self.watch.scan(self.times, self.record([5, 6, 5, 6])), 4)
+
+    def test_first_of_two_caught(self):
+        self.assertEqual(self.watch.scan(self.times, self.record([3, 5, 7, 8])), 1)
+
+    def test_reset_not_judged(self):
+        self.assertIsNone(self.watch.scan(self.times, self.record([40, 41, 3, 4], vd=0.0)))
+
+    def test_across_calls(self):
+        rows = self.record([7, 8, 11, 12])
+        self.assertIsNone(self.watch.scan(self.times[:4], rows[:4]))
+        self.assertEqual(self.watch.scan(self.times[4:], rows[4:]), 4)
 
 
 if __name__ == "__main__":

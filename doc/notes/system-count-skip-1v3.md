@@ -2,26 +2,34 @@
 
 ## What failed
 
-In the CI run, the system bench at tt and at fast_hot, both at V_OC 1.3 V, gave no figures.
-After the detector's release the counter jumped at a rising CLK edge (tt: 8 to 11 at 0.28 s;
-fast_hot: 7 to 11 at 0.26 s), so it passed the count of the first sample without P1. MC fell
-with VH still empty, RUN rose, SW2 pulled the cell down to about 0.52 V, VD fell and reset the
-sequencer, and the loop repeated (wave.npz of each run, columns count_0 to count_6). The runs
-at V_OC 0.9 and 1.1 V count correctly.
+In the CI run of commit 2c92b84, the system bench at tt and at fast_hot, both at V_OC 1.3 V,
+gave no figures. After the detector's release the counter jumped at a rising CLK edge (tt: 1 to
+3 at 0.14 s, 8 to 11 at 0.26 s; fast_hot: 7 to 11 at 0.26 s), so it passed the count of the
+first sample without P1. MC fell with VH still empty, RUN rose, SW2 pulled the cell down to
+about 0.52 V, VD fell and reset the sequencer, and the loop repeated (wave.npz of each run,
+columns count_0 to count_6). The runs at V_OC 0.9 and 1.1 V counted correctly.
 
 ## Cause
 
-Not settled. In both cases bit 1 did not follow the increment while the bits above it did,
-which is what a hold race on the counter's short Q-to-D paths would give with the fast logic
-of a 1.3 V supply (the bench clock comes from one kit inverter that drives all fifteen
-flip-flops with no buffer). It is also what a Newton solve landing in the wrong basin at the
-edge would give, and the logic watch lets any flip-flop change within 20 us of a rising edge,
-so it could not tell the two apart. The sequencer's own bench, with first-order integration,
-counts correctly at 1.3 V.
+Trapezoidal integration at the clock edge, not the circuit. We took the accepted state at
+0.23 s of the tt run (V_OC 1.3 V, count 7) and ran it across the edges at 0.24 and 0.26 s three
+times, changing only the options:
 
-## Fix, to come
+| options | count after 0.24 s | after 0.26 s |
+|---|---|---|
+| trap, xmu 0.49, reltol 1e-3 (the run's own) | 12 (wrong) | 13 |
+| gear, reltol 1e-3 | 8 | 9 |
+| trap, xmu 0.49, reltol 1e-4, chgtol 1e-16 | 8 | 9 |
 
-The watch is to check that the counter moves by exactly one, or to zero, at each rising edge,
-which separates a numerical wrong state from a real race. If the race is real, the IP gets a
-clock buffer and a hold check of the counter's paths at the fast corner. Until then the V_OC
-1.3 V points stay open in signoff/pending.
+The CI run itself, from the same state but with a longer segment, got 0.24 s right and 0.26 s
+wrong, so the outcome follows the step history. Trap barely damps the fast internal nodes of
+the flip-flops, and with the quicker logic of a 1.3 V supply a step across the edge can leave
+bit 0 or bit 1 toggled twice. The sequencer's own bench, with gear, counts correctly at 1.3 V.
+
+## Fix
+
+The logic watch of the system bench now also checks that the counter moves on by exactly one,
+or to zero, across each rising edge. A segment that breaks that rule is cut at the last settled
+row before the edge, and the next millisecond runs as a rescue segment with gear and reltol
+1e-4; the run then returns to its normal options. The same rescue follows a flip-flop that
+changes away from an edge, and any restart that made no progress.
