@@ -1,4 +1,4 @@
-# magvoc: synthesis of the sequencer, the project's tests and the whole-circuit run
+# magvoc: synthesis of the sequencer, the sampler layout, the project's tests and the whole-circuit run
 
 PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -7,7 +7,7 @@ CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 RTL_DIR := build/rtl
 CONFIG := signoff/magvoc.toml
 
-.PHONY: all setup rtl test signoff clean
+.PHONY: all setup rtl layout layout-png test signoff clean
 
 # whole circuit at tt, V_OC 1.1 V, printing its figures
 all: setup rtl
@@ -25,6 +25,18 @@ $(RTL_DIR)/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
 
 $(RTL_DIR)/sequencer.spice: $(RTL_DIR)/sequencer.v scripts/netlist.py
 	python3 scripts/netlist.py $< $(CELL_SPICE) $@ --top sequencer
+
+# sampler layout from the kit's PCells; the picture in doc/ is committed
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/sampler.gds
+
+build/layout/sampler.gds: layout/sampler.py
+	klayout -zz -r layout/sampler.py -rd out=$@
+
+layout-png: layout/sampler.py
+	klayout -zz -r layout/sampler.py -rd out=build/layout/sampler.gds -rd png=doc/sampler_layout.png
 
 test: setup
 	python3 -m pytest -q tests

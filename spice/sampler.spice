@@ -16,10 +16,6 @@ xunit8 plate3 VSS cap_cmim w=51.64u l=51.64u
 xunit9 plate3 VSS cap_cmim w=51.64u l=51.64u
 xunit10 plate3 VSS cap_cmim w=51.64u l=51.64u
 
-* wire loads until the array is drawn
-xwire_vh VH VSS cparasitic c=40f
-xwire_plate3 plate3 VSS cparasitic c=20f
-
 * 1 pF on the tap. Without it the charge that S2's middle node and tie trade with T985 at the
 * P2 edges moves the tap by up to 0.6 V (fast_hot, 1.3 V); with it by about 15 mV, and the tap
 * still settles in under a microsecond.
