@@ -101,14 +101,19 @@ for channel in (channel_upper, channel_lower):
     shape("TopMetal1", min(starts), channel - TRACK / 2, VH_TRUNK + 2, channel + TRACK / 2)
 shape("TopMetal1", VH_TRUNK - 2, channel_lower - TRACK / 2, VH_TRUNK + 2, channel_upper + TRACK / 2)
 
-# plate3: TopMetal2 straps from each share unit's via to a trunk
-share_rows = []
+# plate3: TopMetal2 from each share unit's via along the channels to a trunk
+# The straps keep to the channels because over a dummy they would add VSS capacitance to plate3
+# alone and pull the ratio low. Over the VH tracks they only couple the two plates, which moves
+# no charge between them at the share.
+share_channels = []
 for (column, row), kind in sites.items():
     if kind == "B":
-        y = row * PITCH + UNIT / 2
-        share_rows.append(y)
-        shape("TopMetal2", column * PITCH + GAP - 1.93, y - 1.5, PLATE3_TRUNK + 2, y + 1.5)
-shape("TopMetal2", PLATE3_TRUNK - 2, min(share_rows) - 1.5, PLATE3_TRUNK + 2, max(share_rows) + 1.5)
+        x, y = column * PITCH + GAP, row * PITCH + UNIT / 2
+        channel = channel_upper if row >= 2 else (row - 1) * PITCH + GAP
+        share_channels.append(channel)
+        shape("TopMetal2", x - 1.5, y, x + 1.5, channel)
+        shape("TopMetal2", x - 1.5, channel - 1.5, PLATE3_TRUNK + 2, channel + 1.5)
+shape("TopMetal2", PLATE3_TRUNK - 2, min(share_channels) - 1.5, PLATE3_TRUNK + 2, max(share_channels) + 1.5)
 
 # T985 tap capacitor, below the array's right corner
 TAP = 25.82
@@ -241,7 +246,7 @@ vh_x, plate3_x = bus_x["VH"], bus_x["plate3"]
 shape("TopMetal1", VH_TRUNK, channel_lower - TRACK / 2, vh_x + 1, channel_lower + TRACK / 2)
 via("Metal3", "TopMetal1", vh_x, channel_lower, 2)
 bus_span["VH"].append(channel_lower)
-low_share = min(share_rows)
+low_share = min(share_channels)
 shape("TopMetal2", PLATE3_TRUNK, low_share - 1.5, plate3_x + 1.9, low_share + 1.5)
 via("Metal3", "TopMetal2", plate3_x, low_share, 2)
 bus_span["plate3"].append(low_share)

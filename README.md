@@ -101,9 +101,10 @@ because nearly every window event costs one to three restarts of about 4 CPU-s
 |---|---|
 | spice/ | one block a file, and the top level magvoc.spice |
 | rtl/sequencer.sv | the sequencer, synthesised by `make rtl` into kit standard cells |
+| layout/sampler.py | the sampler's layout, drawn by `make layout` from the kit's PCells (doc/sampler_layout.md) |
 | benches/ | ngspice testbenches, one per row group, the bench's PV cell, and the whole-circuit runner with its figures (system.py, restart.py, figures.py, rawfile.py) |
 | scripts/ | the synthesis script and the netlist writer |
-| signoff/ | the locked limits, our configuration and the list of open items |
+| signoff/ | the locked limits, our configurations (magvoc.toml, and sampler.toml for the drawn sampler) and the list of open items |
 | doc/design_review.rst | the review findings and what covers each |
 | doc/notes/ | one note for each design failure met on the way |
 | tests/ | tests of our own scripts, with their inputs in tests/cases/ |
@@ -111,13 +112,14 @@ because nearly every window event costs one to three restarts of about 4 CPU-s
 ## Running it
 
 The machine needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, Yosys with read_slang, Icarus
-Verilog and Python 3 with pytest. It also needs `signoff`, the sign-off command installed on
+Verilog, KLayout and Python 3 with pytest. It also needs `signoff`, the sign-off command installed on
 this machine, which is the project's sign-off: its last line is the verdict, and only SIGNOFF
 PASS is signed off.
 
 ```
 bash .ci/run      # set up a fresh machine, build, test and sign off (CI runs exactly this)
 make test         # the project's own tests
+make layout       # the sampler's GDS in build/layout/; make layout-png redraws doc/sampler_layout.png
 make              # the whole circuit at tt, printing its figures
 ```
 
