@@ -13,7 +13,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Metal3": (30, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
     "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "Substrate": (40, 0),
-    "Via1": (19, 0), "Metal3.text": (30, 25),
+    "Metal3.text": (30, 25),
 }
 
 
@@ -149,6 +149,8 @@ def mos(model, w, l, y, left, gate, right):
     x = DEVICE_X
     shape("GatPoly", x + 0.34, y - 1.05, x + 0.34 + l, y - 0.18)
     via("GatPoly", "Metal2", x + 0.34 + 0.25, y - 0.9)
+
+    # The stack's own Metal1 pad is under the 0.09 um2 of M1.d, so it gets a longer one.
     shape("Metal1", x + 0.365, y - 1.005, x + 0.815, y - 0.795)
     shape("Metal2", bus_x[gate], y - 0.9 - WIRE / 2, x + 0.34 + 0.25, y - 0.9 + WIRE / 2)
     via("Metal2", "Metal3", bus_x[gate], y - 0.9)
@@ -184,9 +186,9 @@ def ring(x1, y1, x2, y2, net, ptap):
     stub(net, x1 + 2, y2 + 0.8)
 
 
-# driver cells, a column of kit cells turned by 90 degrees so that each pin has a height of its own
-cells = db.Layout()
-cells.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+# Driver cells, turned by 90 degrees so that each pin has a height of its own
+kit_cells = db.Layout()
+kit_cells.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
 PINS = {
     "sg13g2_nand2_1": {"Y": (0.96, 2.6), "A": (1.435, 1.685), "B": (0.475, 1.685)},
     "sg13g2_inv_1": {"Y": (0.97, 2.6), "A": (0.47, 1.685)},
@@ -210,7 +212,7 @@ stub("VDD", cell_x - 3.78, y - 1.2)
 for name, nets in DRIVERS:
     if name not in copied:
         copied[name] = layout.create_cell(name)
-        copied[name].copy_tree(cells.cell(name))
+        copied[name].copy_tree(kit_cells.cell(name))
     top.insert(db.DCellInstArray(copied[name].cell_index(), db.DTrans(1, False, cell_x, y)))
     for pin, net in nets.items():
         px, py = PINS[name][pin]
@@ -221,8 +223,8 @@ for name, nets in DRIVERS:
 y += 4.0
 ring_bottom = y
 y += 2.5
-y = mos("nmos", 1, 0.5, y, "VSS", "s3_gate", "mid3")
-y = mos("nmos", 0.3, 2, y, "mid3", "s3_gate", "plate3")
+y = mos("nmos", 1, 0.5, y, "VSS", "s3_gate", "mid3")  # xs3_outer
+y = mos("nmos", 0.3, 2, y, "mid3", "s3_gate", "plate3")  # xs3_inner
 shape("ThickGateOx", DEVICE_X - 1.0, ring_bottom + 1.0, DEVICE_X + 3.5, y - 1.9)
 ring(DEVICE_X - 2.5, ring_bottom, DEVICE_X + 5.0, y - 0.5, "VSS", True)
 
@@ -231,13 +233,13 @@ y += 4.0
 ring_bottom = y
 y += 2.5
 pmos_from = y
-y = mos("pmos", 0.3, 2, y, "mid3", "s3_gate", "T985")
-y = mos("pmos", 10, 0.5, y, "plate3", "s2_gate", "mid2")
-y = mos("pmos", 10, 0.5, y, "mid2", "s2_gate", "VH")
-y = mos("pmos", 0.3, 2, y, "T985", "s3_gate", "mid1")
-y = mos("pmos", 1, 0.5, y, "T985", "s1_gate", "mid1")
-y = mos("pmos", 0.3, 32, y, "mid1", "s1_gate", "VH")
-y = mos("pmos", 0.3, 32, y, "T985", "tie2_gate", "mid2")
+y = mos("pmos", 0.3, 2, y, "mid3", "s3_gate", "T985")  # xs3_tie
+y = mos("pmos", 10, 0.5, y, "plate3", "s2_gate", "mid2")  # xs2_far
+y = mos("pmos", 10, 0.5, y, "mid2", "s2_gate", "VH")  # xs2_near
+y = mos("pmos", 0.3, 2, y, "T985", "s3_gate", "mid1")  # xs1_tie
+y = mos("pmos", 1, 0.5, y, "T985", "s1_gate", "mid1")  # xs1_outer
+y = mos("pmos", 0.3, 32, y, "mid1", "s1_gate", "VH")  # xs1_inner
+y = mos("pmos", 0.3, 32, y, "T985", "tie2_gate", "mid2")  # xs2_tie
 shape("ThickGateOx", DEVICE_X - 1.0, pmos_from - 1.5, DEVICE_X + 34.0, y - 1.9)
 ring(DEVICE_X - 2.5, ring_bottom, DEVICE_X + 35.5, y - 0.5, "VDD", False)
 
