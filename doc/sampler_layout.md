@@ -21,10 +21,11 @@ D D D D D D D
 ```
 
 Both A and B have their centroid on the centre site, so a linear gradient of the MIM
-capacitance in either direction cancels in the 7:3 ratio. With 10 units no arrangement on a grid
-with an even side can do that, because three half-integer offsets never sum to zero, which is
-why the core is 5 by 3 and carries inner dummies. Of the arrangements that cancel the linear
-terms, this one also has the smallest difference in the second moments of A and B.
+capacitance in either direction cancels in the 7:3 ratio. Without dummies inside the core both
+centroids would have to sit on the core's centre, and along an even side three half-integer
+offsets never sum to zero, so the core is 5 by 3 and carries five inner dummies. Of the
+arrangements that cancel the linear terms, this one (with its mirror images) has the smallest
+difference in the second moments of A and B.
 
 Every bottom plate is on Metal5, and Metal5 bridges between neighbours make one VSS mesh. The
 top plates of the dummies go down to that mesh through TopVia1 in the channel on their right.
@@ -75,12 +76,12 @@ bench.
 | Row | Limit | Extracted layout | Where |
 |---|---|---|---|
 | vmref_accuracy | within 1% | -0.335 to -0.714 % | worst at fast_hot, V_OC 1.3 V |
-| hold_leakage | 150 fA or less | 68.2 fA | fast_hot, V_OC 1.3 V |
+| hold_leakage | 150 fA or less | 68.2 fA | worst at fast_hot, V_OC 1.3 V |
 
 vmref_accuracy comes from `signoff run signoff/sampler.toml` at all three corners and both
-supplies. hold_leakage comes from `signoff sim signoff/magvoc.toml sampler_leak --corner
-fast_hot`, which now simulates the extracted sampler; it is a DC figure, so the extracted
-capacitances leave it where the schematic had it. The same command for the sampler bench at
+supplies. hold_leakage comes from `signoff sim signoff/magvoc.toml sampler_leak` at all three corners,
+which now simulates the extracted sampler. It is a DC figure, so the extracted capacitances
+leave it where the schematic had it. The same command for the sampler bench at
 fast_hot, V_OC 1.3 V, gives -0.714 %, as in the sampler's own configuration. The mismatch row
 (vmref_mismatch) and the whole-circuit benches have not been run on the extracted sampler yet.
 
