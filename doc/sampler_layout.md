@@ -83,7 +83,9 @@ supplies. hold_leakage comes from `signoff sim signoff/magvoc.toml sampler_leak`
 which now simulates the extracted sampler. It is a DC figure, so the extracted capacitances
 leave it where the schematic had it. The same command for the sampler bench at
 fast_hot, V_OC 1.3 V, gives -0.714 %, as in the sampler's own configuration. The mismatch row
-(vmref_mismatch) and the whole-circuit benches have not been run on the extracted sampler yet.
+(vmref_mismatch) ran on the extracted sampler with `signoff sim signoff/magvoc.toml sampler
+--corner tt --samples 30`: all 60 runs gave a figure, the worst -0.712 % (V_OC 1.3 V, sample 24).
+The whole-circuit benches have not been run on the extracted sampler yet.
 
 The extraction puts about 170 fF on VH and 110 fF on plate3, against the 40 and 20 fF that the
 schematic used to carry as wire loads. plate3 carries more than its 3/10 share of that, so
