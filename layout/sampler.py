@@ -101,15 +101,15 @@ for channel in (channel_upper, channel_lower):
     shape("TopMetal1", min(starts), channel - TRACK / 2, VH_TRUNK + 2, channel + TRACK / 2)
 shape("TopMetal1", VH_TRUNK - 2, channel_lower - TRACK / 2, VH_TRUNK + 2, channel_upper + TRACK / 2)
 
-# plate3: TopMetal2 from each share unit's via along the channels to a trunk
-# The straps keep to the channels because over a dummy they would add VSS capacitance to plate3
-# alone and pull the ratio low. Over the VH tracks they only couple the two plates, which moves
-# no charge between them at the share.
+# plate3: TopMetal2 from each share unit's via along the VH channels to a trunk
+# The straps run over the VH tracks because next to a dummy they would add VSS capacitance to
+# plate3 alone and pull the ratio low. Over VH they only couple the two plates, which moves no
+# charge between them at the share.
 share_channels = []
 for (column, row), kind in sites.items():
     if kind == "B":
         x, y = column * PITCH + GAP, row * PITCH + UNIT / 2
-        channel = channel_upper if row >= 2 else (row - 1) * PITCH + GAP
+        channel = channel_upper if row >= 2 else channel_lower
         share_channels.append(channel)
         shape("TopMetal2", x - 1.5, y, x + 1.5, channel)
         shape("TopMetal2", x - 1.5, channel - 1.5, PLATE3_TRUNK + 2, channel + 1.5)
@@ -248,7 +248,8 @@ vh_x, plate3_x = bus_x["VH"], bus_x["plate3"]
 shape("TopMetal1", VH_TRUNK, channel_lower - TRACK / 2, vh_x + 1, channel_lower + TRACK / 2)
 via("Metal3", "TopMetal1", vh_x, channel_lower, 2)
 bus_span["VH"].append(channel_lower)
-low_share = min(share_channels)
+low_share = channel_lower - 12
+shape("TopMetal2", PLATE3_TRUNK - 2, low_share - 1.5, PLATE3_TRUNK + 2, channel_lower)
 shape("TopMetal2", PLATE3_TRUNK, low_share - 1.5, plate3_x + 1.9, low_share + 1.5)
 via("Metal3", "TopMetal2", plate3_x, low_share, 2)
 bus_span["plate3"].append(low_share)

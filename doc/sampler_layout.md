@@ -31,9 +31,10 @@ Every bottom plate is on Metal5, and Metal5 bridges between neighbours make one 
 top plates of the dummies go down to that mesh through TopVia1 in the channel on their right.
 VH runs on TopMetal1: each A unit has a stub into one of the two channels between the core rows,
 and both channel tracks meet a trunk on the right. plate3 runs on TopMetal2, from a via in the
-channel right of each B unit along the channels to its own trunk. The plate3 straps avoid the
-dummies because over them they add VSS capacitance to plate3 alone, which pulls V_M,ref low. Over
-the VH tracks they only couple the two plates, and that coupling moves no charge at the share.
+channel right of each B unit, then over the VH tracks to its own trunk. Next to the dummies a
+plate3 strap would add VSS capacitance to plate3 alone, which pulls V_M,ref low. Over VH it only
+couples the two plates, and that coupling moves no charge at the share: the charge that P1 leaves
+on it is equal and opposite on the two plates.
 
 The 1 pF tap capacitor on T985 sits below the array's right corner, with its bottom plate on the
 same mesh.
@@ -75,20 +76,23 @@ bench.
 
 | Row | Limit | Extracted layout | Where |
 |---|---|---|---|
-| vmref_accuracy | within 1% | -0.335 to -0.714 % | worst at fast_hot, V_OC 1.3 V |
+| vmref_accuracy | within 1% | -0.315 to -0.692 % | worst at fast_hot, V_OC 1.3 V |
+| vmref_mismatch | within 1% | -0.693 % in 59 of 60 runs | tt, V_OC 1.3 V; one run stops |
 | hold_leakage | 150 fA or less | 68.2 fA | worst at fast_hot, V_OC 1.3 V |
 
 vmref_accuracy comes from `signoff run signoff/sampler.toml` at all three corners and both
-supplies. hold_leakage comes from `signoff sim signoff/magvoc.toml sampler_leak` at all three corners,
-which now simulates the extracted sampler. It is a DC figure, so the extracted capacitances
-leave it where the schematic had it. The same command for the sampler bench at
-fast_hot, V_OC 1.3 V, gives -0.714 %, as in the sampler's own configuration. The mismatch row
-(vmref_mismatch) ran on the extracted sampler with `signoff sim signoff/magvoc.toml sampler
---corner tt --samples 30`: all 60 runs gave a figure, the worst -0.712 % (V_OC 1.3 V, sample 24).
-The whole-circuit benches have not been run on the extracted sampler yet.
+supplies, and `signoff sim signoff/magvoc.toml sampler --corner fast_hot --at vdd=1.3` gives the
+same -0.692 %. vmref_mismatch comes from `signoff sim signoff/magvoc.toml sampler --corner tt
+--samples 30`. One of its runs (V_OC 0.9 V, sample 18) stops with a time step too small as P1
+falls, so the row stays open (doc/notes/sampler-extracted-mismatch-stop.md). hold_leakage comes
+from `signoff sim signoff/magvoc.toml sampler_leak` at all three corners. It is a DC figure, so
+the extracted capacitances leave it where the schematic had it. The whole-circuit benches have
+not been run on the extracted sampler.
 
-The extraction puts about 170 fF on VH and 110 fF on plate3, against the 40 and 20 fF that the
-schematic used to carry as wire loads. plate3 carries more than its 3/10 share of that, so
-V_M,ref comes out lower than on the schematic: -0.344 % extracted against -0.276 % on the
-schematic with its wire loads at slow_cold, V_OC 0.9 V. With the plate3 straps over the dummies,
-as first drawn, it was -0.377 % there and -0.754 % at fast_hot, V_OC 1.3 V.
+The extraction puts about 170 fF on VH and 100 fF on plate3, against the 40 and 20 fF that the
+schematic used to carry as wire loads. An isolated unit extracts about 11.5 fF from its top
+plate to its bottom plate and the substrate, so the routing adds about 90 fF to VH and 65 fF to
+plate3, more than plate3's 3/10 share. V_M,ref therefore comes out lower than on the schematic
+with its wire loads: -0.692 % against -0.640 % at fast_hot, V_OC 1.3 V, and -0.326 % against
+-0.276 % at slow_cold, V_OC 0.9 V. As first drawn, with the plate3 straps next to the dummies,
+plate3 carried 125 fF and the worst figure was -0.754 %.
