@@ -28,7 +28,7 @@ $(RTL_DIR)/sequencer.spice: $(RTL_DIR)/sequencer.v scripts/netlist.py
 
 # sampler layout from the kit's PCells; the picture in doc/ is committed
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
+export KLAYOUT_PATH PDK_ROOT
 
 layout: build/layout/sampler.gds
 

@@ -91,7 +91,7 @@ not been run on the extracted sampler.
 
 The extraction puts about 170 fF on VH and 100 fF on plate3, against the 40 and 20 fF that the
 schematic used to carry as wire loads. An isolated unit extracts about 11.5 fF from its top
-plate to its bottom plate and the substrate, so the routing adds about 90 fF to VH and 65 fF to
+plate to its bottom plate and the substrate, so the routing adds about 90 fF to VH and 67 fF to
 plate3, more than plate3's 3/10 share. V_M,ref therefore comes out lower than on the schematic
 with its wire loads: -0.692 % against -0.640 % at fast_hot, V_OC 1.3 V, and -0.326 % against
 -0.276 % at slow_cold, V_OC 0.9 V. As first drawn, with the plate3 straps next to the dummies,
