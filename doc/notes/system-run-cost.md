@@ -36,11 +36,42 @@ With the chosen settings (tmax 20 us, trap with xmu 0.49, reltol 1e-3, abstol 1e
 1e-14) tracking costs about 6 CPU-s per simulated ms, so the 0.44 s of tracking in a run costs
 about 45 CPU-min. In the CI run the whole runs took 49 to 69 CPU-min (56 at tt, V_OC 1.1 V).
 
+## Second round, at V_OC 1.3 V
+
+At V_OC 1.3 V the window cycles every 3.2 ms and each rise and fall of Q ended in three to five
+restarts that each moved only a few microseconds, so tracking cost about 11 CPU-s per simulated
+ms, twice the 1.1 V figure. All runs below start from one accepted state at 0.2825 s of a tt
+run (V_OC 1.3 V, tracking) and run 17.5 ms, about five window cycles, on a loaded machine, so
+the CPU times carry some noise.
+
+| attempt | restarts | points | CPU-min |
+|---|---|---|---|
+| as before (trap, tmax 20 us) | 26 | 1531 | 3.25 |
+| gear, reltol 1e-3 (from 0.23 s, same stretch) | about the same count as trap | | not better |
+| after a NaN, steps of 0.5 us for 50 us | 10 | 5624 | 2.66 |
+| after a NaN, steps of 0.2 us for 40 us | 10 | | slower than 0.5 us |
+| after a NaN, steps of 1 us for 20 us | 13 | 2292 | 1.72 |
+| same, and the netlist flattened once with shared model cards | 14 | 2362 | 1.18 |
+
+The short steps are forced by a PWL source with a corner every step, only in the segment that
+follows a NaN. They take an event in one restart instead of three to five.
+
+The flattened netlist attacks the restart itself. Each kit transistor is a subcircuit that
+includes the kit's parameter library and defines its own model cards, so a deck with 942
+transistors expands about 5500 cards with numparam before its first step (1.7 of the 2.4 CPU-s
+that a restart spent before the operating point). We now expand the circuit once per run, from
+the deck dump that ngdebug writes, give every group of identical cards one shared card (265
+remain), and start each segment from that flat netlist. A segment then reads and solves its
+operating point in about 0.7 CPU-s. A 2 ms run from the same state gave the same waveforms as
+the hierarchical deck to within 1.2 uV on every node; the time steps differ slightly because
+the cards are printed with 16 digits and the matrix is ordered differently. The deck dumps that
+ngdebug writes at every restart (about 150 MB, read by nothing) go to /dev/null.
+
 ## What would bring it down
 
 Fewer transistors evaluated at every iteration: the sequencer's 57 cells hold 772 of the 942
 transistors and switch only at clock edges, and the window string's 200 rhigh units could be
-drawn as nine, which cut each iteration by about 15% in an earlier trial. A cheaper restart
-would need the netlist kept in memory between segments (the shared ngspice library), which the
-restart from `.ic` does not allow as it stands. The run's CPU time, restarts and accepted
+drawn as nine, which cut each iteration by about 15% in an earlier trial. A restart that keeps the
+netlist in memory would need the shared ngspice library to take new `.ic` values, which it does
+not. The run's CPU time, restarts and accepted
 points are printed as figures of the system and startup benches (cpu_min, restarts, points).
