@@ -6,8 +6,9 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 RTL_DIR := build/rtl
 CONFIG := signoff/magvoc.toml
+CROSSINGS_JOBS ?= 8
 
-.PHONY: all setup rtl test signoff clean
+.PHONY: all setup rtl test signoff crossings clean
 
 # whole circuit at tt, V_OC 1.1 V, printing its figures
 all: setup rtl
@@ -31,6 +32,10 @@ test: setup
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# block benches at the corner crossings, outside CI; writes doc/crossings.md
+crossings: rtl
+	python3 scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build

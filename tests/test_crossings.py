@@ -1,0 +1,106 @@
+"""Tests of scripts/crossings.py, the crossing runs and their document."""
+
+import json
+import os
+import sys
+import tempfile
+import tomllib
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+
+import crossings  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+RUN = os.path.join(CASES, "crossings_run")
+
+
+def load_case(name):
+    with open(os.path.join(CASES, name), "rb") as handle:
+        return tomllib.load(handle)
+
+
+class CrossingsTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.config = load_case("crossings_config.toml")
+        self.corners = load_case("crossings_corners.toml")["corner"]
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def found(self):
+        rows = crossings.source_rows(self.config)
+        return [case for case in crossings.cases(self.corners, rows, strict=False)
+                if case["bench"] in ("sampler", "wcmp")]
+
+    def test_rows_kept_and_dropped(self):
+        names = [row["name"] for row in crossings.source_rows(self.config)]
+        self.assertEqual(names, ["vmref_accuracy", "wcmp_delay"])
+
+    def test_cases_and_supplies(self):
+        found = [(case["bench"], case["vdd"]) for case in self.found()]
+        self.assertEqual(found, [("wcmp", None), ("sampler", 0.9), ("sampler", 1.3)])
+
+    def test_generated_rows_keep_limits(self):
+        path = os.path.join(self.folder.name, "crossings.toml")
+        crossings.write_config(self.config, self.found(), path, benches=("sampler", "wcmp"))
+        with open(path, "rb") as handle:
+            generated = tomllib.load(handle)
+        rows = {row["name"]: row for row in generated["spec"]}
+        self.assertEqual(sorted(rows), ["vmref_accuracy_fast_hot_wcs_0v9",
+                                        "vmref_accuracy_fast_hot_wcs_1v3",
+                                        "wcmp_delay_fast_hot_wcs_own"])
+        delay = rows["wcmp_delay_fast_hot_wcs_own"]
+        self.assertEqual((delay["min"], delay["max"]), (-25, 50))
+        self.assertNotIn("at", delay)
+        accuracy = rows["vmref_accuracy_fast_hot_wcs_1v3"]
+        self.assertEqual(accuracy["at"], {"vdd": 1.3})
+        self.assertEqual(accuracy["corners"], ["fast_hot_wcs"])
+        self.assertNotIn("samples", accuracy)
+
+    def test_results_from_report(self):
+        items, figures, printed = crossings.read_results(RUN)
+        results = crossings.case_results(self.found(), items, figures, printed)
+        got = {result["name"]: (result["status"], result["figure"]) for result in results}
+        self.assertEqual(got["vmref_accuracy_fast_hot_wcs_0v9"], ("pass", -0.64))
+        self.assertEqual(got["vmref_accuracy_fast_hot_wcs_1v3"], ("fail", 1.25))
+        self.assertEqual(got["wcmp_delay_fast_hot_wcs_own"], ("not run", None))
+
+    def test_document_lists_misses(self):
+        items, figures, printed = crossings.read_results(RUN)
+        results = crossings.case_results(self.found(), items, figures, printed)
+        path = os.path.join(self.folder.name, "crossings.md")
+        crossings.write_doc(results, path, "Three cases.")
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn("| sampler, wstring | sampler | fast_hot_wcs | 0.9 | vmref_accuracy "
+                      "| -1 to 1 % | -0.64 | pass |", text)
+        self.assertIn("| wcmp_delay_fast_hot_wcs_own | not run | ngspice stopped: timestep too small |",
+                      text)
+
+    def test_missing_report_fails(self):
+        with self.assertRaises(OSError):
+            crossings.read_results(os.path.join(self.folder.name, "absent"))
+
+    def test_garbled_report_fails(self):
+        with open(os.path.join(self.folder.name, "report.json"), "w") as handle:
+            handle.write('{"checks": {"spec": ')
+        with self.assertRaises(ValueError):
+            crossings.read_results(self.folder.name)
+
+    def test_report_without_spec_fails(self):
+        with open(os.path.join(self.folder.name, "report.json"), "w") as handle:
+            json.dump({"checks": {"lock": {}}}, handle)
+        with self.assertRaises(ValueError):
+            crossings.read_results(self.folder.name)
+
+    def test_unknown_row_is_not_run(self):
+        results = crossings.case_results(self.found(), {}, {}, set())
+        self.assertEqual({result["status"] for result in results}, {"not run"})
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -105,6 +105,8 @@ because nearly every window event costs one to three restarts of about 4 CPU-s
 | scripts/ | the synthesis script and the netlist writer |
 | signoff/ | the locked limits, our configuration and the list of open items |
 | doc/design_review.rst | the review findings and what covers each |
+| doc/crossings.md | block benches at the corner crossings, written by `make crossings` |
+| crossings/crossings.toml | the crossing corners, kept out of signoff/ so that CI does not sign them off |
 | doc/notes/ | one note for each design failure met on the way |
 | tests/ | tests of our own scripts, with their inputs in tests/cases/ |
 
@@ -119,6 +121,7 @@ PASS is signed off.
 bash .ci/run      # set up a fresh machine, build, test and sign off (CI runs exactly this)
 make test         # the project's own tests
 make              # the whole circuit at tt, printing its figures
+make crossings    # block benches at the corner crossings, outside CI (doc/crossings.md)
 ```
 
 A clean clone with an empty HOME (`bash .ci/run` with CI=true) took 73 minutes of wall time on
