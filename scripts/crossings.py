@@ -8,6 +8,7 @@ import os
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 CONFIG = "signoff/magvoc.toml"
@@ -25,6 +26,9 @@ BENCHES = {
     "pswitch": "pswitch",
     "sequencer": "sequencer",
 }
+
+# The sequencer bench takes about 12 CPU-min a case, the others a few.
+LONGEST_FIRST = ["sequencer", "sampler", "pswitch", "detector", "wcmp", "sampler_leak", "bias_start"]
 
 # The wcmp bench sets its own supply and signoff refuses a vdd that a deck never reads.
 OWN_SUPPLY = {"wcmp"}
@@ -271,40 +275,72 @@ def write_doc(results, path, run_text, corners=()):
         handle.write("\n".join(lines) + "\n")
 
 
+def groups(found):
+    """Cases by bench and corner, the longest bench first; each group is one signoff run."""
+    order = {bench: index for index, bench in enumerate(LONGEST_FIRST)}
+    keyed = {}
+    for case in found:
+        keyed.setdefault((case["bench"], case["corner"]), []).append(case)
+    return sorted(keyed.items(), key=lambda item: order.get(item[0][0], len(order)))
+
+
+def group_folder(bench, corner):
+    return os.path.join(BUILD, bench, corner)
+
+
+def run_group(config, bench, corner, cases_of_group):
+    folder = group_folder(bench, corner)
+    os.makedirs(folder, exist_ok=True)
+    generated = folder + ".toml"
+    write_config(config, cases_of_group, generated, benches=(bench,))
+    command = ["signoff", "run", generated, "--only", "spec", "-j", "1", "--out", folder, "-v"]
+    with open(folder + ".log", "w") as log:
+        completed = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    print(f"crossings: {bench} at {corner}, signoff exited with {completed.returncode}", flush=True)
+
+
+def all_results(found):
+    items, figures, printed = {}, {}, set()
+    for (bench, corner), _ in groups(found):
+        try:
+            more = read_results(group_folder(bench, corner))
+        except (OSError, ValueError) as error:
+            print(f"crossings: no results for {bench} at {corner}: {error}", file=sys.stderr)
+            continue
+        items.update(more[0])
+        figures.update(more[1])
+        printed |= more[2]
+    return case_results(found, items, figures, printed)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=8, help="simulations at once, one thread each")
-    parser.add_argument("--doc-only", action="store_true", help="rewrite the document from the last run")
-    parser.add_argument("--bench", help="these benches alone, with commas between them")
-    parser.add_argument("--corner", help="these crossings alone, with commas between them")
+    parser.add_argument("--doc-only", action="store_true", help="rewrite the document from the last runs")
+    parser.add_argument("--bench", help="run these benches alone, with commas between them")
+    parser.add_argument("--corner", help="run these crossings alone, with commas between them")
     args = parser.parse_args(argv)
 
     os.chdir(ROOT)
     config = load(CONFIG)
     corners = load(CORNERS)["corner"]
     found = cases(corners, source_rows(config))
+
+    # A partial run leaves the other groups' last results in place for the document.
+    selected = found
     if args.bench:
-        found = [case for case in found if case["bench"] in args.bench.split(",")]
+        selected = [case for case in selected if case["bench"] in args.bench.split(",")]
     if args.corner:
-        found = [case for case in found if case["corner"] in args.corner.split(",")]
-    generated = os.path.join(BUILD, "crossings.toml")
-    results_folder = os.path.join(BUILD, "signoff")
+        selected = [case for case in selected if case["corner"] in args.corner.split(",")]
 
     if not args.doc_only:
-        write_config(config, found, generated)
-        command = ["signoff", "run", generated, "--only", "spec", "-j", str(args.jobs),
-                   "--out", results_folder, "-v"]
-        print(" ".join(command), flush=True)
-        completed = subprocess.run(command)
-        print(f"crossings: signoff exited with {completed.returncode}", flush=True)
+        with ThreadPoolExecutor(max(1, args.jobs)) as pool:
+            runs = [pool.submit(run_group, config, bench, corner, cases_of_group)
+                    for (bench, corner), cases_of_group in groups(selected)]
+            for run in runs:
+                run.result()
 
-    try:
-        items, figures, printed = read_results(results_folder)
-    except (OSError, ValueError) as error:
-        print(f"crossings: no results: {error}", file=sys.stderr)
-        items, figures, printed = {}, {}, set()
-    results = case_results(found, items, figures, printed)
-
+    results = all_results(found)
     keys = {(case["bench"], case["corner"], case["vdd"]) for case in found}
     ran = {(result["case"]["bench"], result["case"]["corner"], result["case"]["vdd"])
            for result in results if result["status"] != "not run"}

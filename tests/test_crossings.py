@@ -81,6 +81,12 @@ class CrossingsTest(unittest.TestCase):
         self.assertIn("| wcmp_delay_fast_hot_wcs_own | not run | ngspice stopped: timestep too small |",
                       text)
 
+    def test_longest_bench_first(self):
+        rows = crossings.source_rows(self.config)
+        order = [bench for (bench, corner), _ in crossings.groups(crossings.cases(self.corners, rows,
+                                                                                 strict=False))]
+        self.assertEqual(order, ["sampler", "wcmp"])
+
     def test_missing_report_fails(self):
         with self.assertRaises(OSError):
             crossings.read_results(os.path.join(self.folder.name, "absent"))
