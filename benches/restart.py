@@ -50,6 +50,11 @@ class Settings:
     rescue_options: str = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-14"
     rescue_span: float = 1e-3
     rescue_reasons: tuple = ("flip-flop", "counter")
+    # rising clock edges: every segment stops just ahead of one and the edge itself runs with
+    # the rescue options, because trap rings on the flip-flops' internal nodes
+    edges: tuple = ()
+    edge_lead: float = 2e-6
+    edge_span: float = 50e-6
 
 
 @dataclass
@@ -185,8 +190,9 @@ def clock_phase(start, stop, half_period=10e-3, edge=1e-9):
     return " ".join(f"{float(time)!r} {float(value):g}" for time, value in pairs)
 
 
-def write_deck(path, start, settings, state, saved, flat, mode="plain"):
-    """One segment's deck; mode is plain, dense (short steps first) or rescue.
+def write_deck(path, start, until, settings, state, saved, flat, mode="plain"):
+    """One segment's deck from start to until; mode is plain, dense (short steps first),
+    rescue or edge (both with the rescue options).
 
     The header's corner settings are kept; its model libraries are already in the flat netlist.
     """
@@ -199,7 +205,7 @@ def write_deck(path, start, settings, state, saved, flat, mode="plain"):
         f".param tshift={start!r}",
         f".include {ROOT / 'benches/magvoc_fixture.spice'}",
         f"vphase phase 0 pwl({clock_phase(start, settings.tstop)})",
-        f".option {settings.rescue_options if mode == 'rescue' else settings.options}",
+        f".option {settings.rescue_options if mode in ('rescue', 'edge') else settings.options}",
     ]
     if mode == "dense":
         # breakpoints every dense_step hold the steps short
@@ -214,8 +220,7 @@ def write_deck(path, start, settings, state, saved, flat, mode="plain"):
     if saved:
         lines.append(".save " + " ".join(saved))
     uic = " uic" if state is None else ""
-    span = settings.rescue_span if mode == "rescue" else settings.segment_span
-    stop = min(settings.tstop, start + span) - start
+    stop = until - start
     lines.append(f".tran {settings.tstep!r} {stop!r} 0 {settings.tmax!r}{uic}")
     lines.append(".end")
     path.write_text("\n".join(lines) + "\n")
@@ -310,6 +315,18 @@ class Segment:
         return self
 
 
+def plan(settings, start, mode):
+    """The mode and end time of the segment that starts at start."""
+    edges = np.asarray(settings.edges, dtype=float)
+    ahead = edges[edges > start]
+    upcoming = float(ahead[0]) if ahead.size else np.inf
+    if upcoming - start <= settings.edge_lead:
+        return "edge", min(settings.tstop, upcoming + settings.edge_span)
+    span = settings.rescue_span if mode == "rescue" else settings.segment_span
+    until = min(settings.tstop, start + span, upcoming - settings.edge_lead / 2)
+    return mode, until
+
+
 def run(folder, settings, keep, done=None, watch=None, initial=None):
     """Run from a dark start to settings.tstop; return the kept columns of every accepted point.
 
@@ -341,7 +358,8 @@ def run(folder, settings, keep, done=None, watch=None, initial=None):
         index = result.segments
         deck = folder / f"segment{index:04d}.sp"
         raw = folder / f"segment{index:04d}.raw"
-        write_deck(deck, start, settings, state, saved, flat, mode)
+        mode, until = plan(settings, start, mode)
+        write_deck(deck, start, until, settings, state, saved, flat, mode)
         segment = Segment(folder, deck, raw, settings, start, watch).run()
         result.segments += 1
         result.cpu_s += segment.cpu

@@ -318,11 +318,12 @@ def main(argv):
     voc = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"]) / "segments"
 
-    settings = restart.Settings(tstop=1.05 if bench == "system" else 0.75,
-                                keep_states=bool(os.environ.get("MAGVOC_KEEP_STATES")),
-                                ammeters=COMPARATORS)
+    tstop = 1.05 if bench == "system" else 0.75
+    settings = restart.Settings(tstop=tstop, ammeters=COMPARATORS,
+                                edges=tuple(clock_edges(tstop)),
+                                keep_states=bool(os.environ.get("MAGVOC_KEEP_STATES")))
     flops = sequencer_flops(Path(__file__).resolve().parent.parent / "build/rtl/sequencer.spice")
-    watch = StateWatch(flops, clock_edges(settings.tstop))
+    watch = StateWatch(flops, settings.edges)
     started = wallclock.time()
     # the logic's own nodes are kept too, so that a wrong state can be traced in wave.npz
     extra = ["v(xdut.clrq)", "v(xdut.run)", "v(xdut.on)"] + [f"v(xdut.xseq.{name})" for name in flops]

@@ -107,8 +107,11 @@ this commit.
      - CMP_L's boost follows Q, which stays set through the open-load clocks, so the boost is
        on for about a third of a period
      - serious
-     - the boost is to follow ON (Q and RUN)
-     - open, listed as review_d2; controller_current from the system bench: no figure at V_OC 1.3 V; 95.7 nA at tt, V_OC 1.1 V
+     - the boost follows ON (Q and RUN), so CMP_L is boosted only while SW2 conducts
+       (spice/magvoc.spice)
+     - the system bench puts an ammeter in each comparator's supply and prints their mean
+       current over the second period (comparators_na) next to ictl_na; see the README's
+       results for the CI figures
    * - D3
      - the sampler bench loads the cell with ideal stand-ins for the controller
      - serious

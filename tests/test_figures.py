@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import figures  # noqa: E402
 import rawfile  # noqa: E402
+import restart  # noqa: E402
 import system  # noqa: E402
 
 EDGE = 1e-6
@@ -438,6 +439,34 @@ class CounterWatch(unittest.TestCase):
         rows = self.record([7, 8, 11, 12])
         self.assertIsNone(self.watch.scan(self.times[:4], rows[:4]))
         self.assertEqual(self.watch.scan(self.times[4:], rows[4:]), 4)
+
+
+class SegmentPlan(unittest.TestCase):
+    """Where the whole-circuit runner ends a segment and with which options."""
+
+    def setUp(self):
+        self.settings = restart.Settings(tstop=0.1, edges=(0.02, 0.04, 0.06, 0.08, 0.1))
+
+    def test_stops_ahead_of_the_edge(self):
+        mode, until = restart.plan(self.settings, 0.0, "plain")
+        self.assertEqual(mode, "plain")
+        self.assertAlmostEqual(until, 0.02 - 1e-6, delta=1e-12)
+
+    def test_edge_runs_with_rescue_options(self):
+        mode, until = restart.plan(self.settings, 0.02 - 1e-6, "plain")
+        self.assertEqual(mode, "edge")
+        self.assertAlmostEqual(until, 0.02 + 50e-6, delta=1e-12)
+
+    def test_rescue_is_short(self):
+        mode, until = restart.plan(self.settings, 0.025, "rescue")
+        self.assertEqual(mode, "rescue")
+        self.assertAlmostEqual(until, 0.026, delta=1e-12)
+
+    def test_dense_keeps_its_mode(self):
+        self.assertEqual(restart.plan(self.settings, 0.0301, "dense")[0], "dense")
+
+    def test_never_past_the_end(self):
+        self.assertLessEqual(restart.plan(self.settings, 0.0999995, "plain")[1], 0.1)
 
 
 if __name__ == "__main__":

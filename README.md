@@ -72,16 +72,21 @@ cannot carry such a run through a fold by itself: the kit's PSP 103 under OSDI h
 limiting, and a failed Newton solve is retried from its own diverged iterate. The runner
 (benches/restart.py) therefore streams each segment's raw file and stops ngspice at the first
 NaN, then starts a fresh segment from the last accepted row with `.ic` on every node and every
-source shifted by the start time. A retry can also converge into the wrong state, so a watch on
-the logic (flip-flops change only after a rising CLK edge or in reset, the window latch only
-while SETQ or CLRQ asserts, and never sits between the rails) stops the segment at the first
-such row and restarts before it. The clock phase is a PWL with explicit corners after every
-edge, because ngspice drops the end-of-edge breakpoint of a periodic pulse at some periods.
-Each run prints its CPU time, restarts and accepted points (cpu_min, restarts, points).
+source shifted by the start time. The segment after a NaN takes steps of 1 us for its first
+20 us, which carries it through the event that failed.
 
-A run costs 49 to 69 CPU-min on one thread (56 at tt, V_OC 1.1 V), against the 20 CPU-min that the plan budgets,
-because nearly every window event costs one to three restarts of about 4 CPU-s
-(doc/notes/system-run-cost.md). That is listed as the project's row run_cost.
+A retry can also converge into the wrong state, so a watch on the logic stops a segment at the
+first row that its inputs cannot explain: a flip-flop that changes away from a rising CLK edge
+or out of reset, a counter that does not move on by one across an edge, a window latch that
+changes without SETQ or CLRQ, or one that sits between the rails. The run restarts before that
+row, and after a wrong flip-flop or counter the next millisecond runs with gear and reltol 1e-4
+(doc/notes/system-count-skip-1v3.md). The clock phase is a PWL with explicit corners after every
+edge, because ngspice drops the end-of-edge breakpoint of a periodic pulse at some periods.
+
+Each segment starts from a flat netlist that the runner writes once per run, with every set of
+identical kit model cards shared, which makes a restart about three times cheaper
+(doc/notes/system-run-cost.md). Each run prints its CPU time, restarts and accepted points
+(cpu_min, restarts, points), the comparators' mean current and VH's droop over each hold.
 
 ## Ports
 
