@@ -28,8 +28,14 @@ bit 0 or bit 1 toggled twice. The sequencer's own bench, with gear, counts corre
 
 ## Fix
 
-The logic watch of the system bench now also checks that the counter moves on by exactly one,
-or to zero, across each rising edge. A segment that breaks that rule is cut at the last settled
-row before the edge, and the next millisecond runs as a rescue segment with gear and reltol
-1e-4; the run then returns to its normal options. The same rescue follows a flip-flop that
-changes away from an edge, and any restart that made no progress.
+A first fix only checked the counter: the logic watch of the system bench stopped a segment
+whose counter did not move on by one, or to zero, across a rising edge, and ran the next
+millisecond with gear and reltol 1e-4. At tt, V_OC 1.3 V it caught two bad edges (0.18 and
+0.22 s), but at 0.28 s the counter stepped correctly while P1's flip-flop missed its capture, so
+the first sample was never shared, VH stayed at 5 mV, SW2 pulled the cell down to 0.51 V and VD
+reset the sequencer. A check for every flip-flop would have to repeat the RTL.
+
+So every rising edge now runs with gear and reltol 1e-4: each segment stops 1 us ahead of the
+next edge, and a short segment carries the edge and the next 50 us before trap takes over
+again. That costs two more segment starts per clock and about 3 CPU-s for each edge segment.
+The counter rule stays in the watch, with the rescue after it, as a guard.
