@@ -15,3 +15,5 @@ voltage gives only about a fifth of the saturation current. The mirror also hold
 SW2 is 80/0.5 um and the sink is scaled down so that the saturation current stays near 125 to
 145 uA; the 20 mV case now reads 28.6 uA at slow_cold. The cost is reverse leakage at fast_hot,
 see pswitch-reverse-leakage.md.
+
+SW2 is now 60/0.5 um with its gate taken to VSS near the storage, see pswitch-bias-spread.md.
