@@ -58,4 +58,11 @@ xi1n VDB Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 xi1p VDB Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2n VD VDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi2p VD VDB VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* wire loads until the block is drawn. Without them the trip, where VD moves the tap, is a fold
+* that a single time step cannot cross in some mismatch samples.
+xwire_tap TAP VSS cparasitic c=10f
+xwire_out1 OUT1 VSS cparasitic c=5f
+xwire_y Y VSS cparasitic c=5f
+xwire_vdb VDB VSS cparasitic c=5f
 .ends detector

@@ -3,11 +3,29 @@
 The detector bench stopped with "Timestep too small" at the rising trip, first at fast_hot with
 the supply fed through 1 kohm, then in a few mismatch samples at every corner. At the trip the
 second-stage output Y leaves the triode region of its pull-down and jumps to VDD on a few
-femtofarads. With 50 us steps the simulator met that fold in one step and could not recover, and
-a large decoupling capacitor on VDD made the current convergence test on that node unreachable
-once the step had collapsed.
+femtofarads, and VD then moves the divider tap, which closes a regenerative loop. With 50 us
+steps the simulator met that fold in one step and could not recover, and a large decoupling
+capacitor on VDD made the current convergence test on that node unreachable once the step had
+collapsed.
 
-The bench now feeds VDD through 1 ohm with 100 pF of decoupling, which keeps the switching
-current of VD off the divider, tightens the
-absolute current and charge tolerances (1e-14 A, 1e-18 C) and limits the step to 20 us. All 30
-mismatch runs (10 at each corner) and the three nominal runs complete.
+The bench feeds VDD through 1 ohm with 100 pF of decoupling, which keeps the switching current of
+VD off the divider, tightens the absolute current and charge tolerances (1e-14 A, 1e-18 C) and
+limits the step to 20 us. With that alone, one of 90 mismatch runs (tt, sample 18) still stopped
+at the trip.
+
+The block had no wire loads, and three attempts followed, each a full run of the 90 mismatch
+samples (`signoff sim signoff/magvoc.toml detector`).
+
+| Attempt | Samples that stop at the trip |
+|---|---|
+| 1. Estimated wire loads of 5 fF on OUT1, Y and VDB | four: tt 7, 26 and 28, slow_cold 26 (sample 18 then ran through) |
+| 2. Attempt 1 and 10 fF on the tap, the node that VD moves through the divider's 10 Mohm | one: tt 1 |
+| 3. Attempt 2 and rshunt = 1e12 in the bench | two at fast_hot, and at slow_cold some samples tripped at VDD near 0.01 V, so rshunt changes what is measured |
+
+Each cure moves the failure to other samples, because the fold itself stays. By hand, the four
+samples of attempt 1 ran through with the tap load, and sample 18 ran through with the step
+limited to 5 us, which would make every run several times longer. We kept the wire loads of
+attempt 2, which belong in the schematic anyway, and no rshunt. With them, the 89 samples that run
+give a rising trip of 0.584 to 0.614 V, hysteresis of 80.0 to 86.7 mV, a falling trip of 0.502
+to 0.529 V and no glitches. The detector's rows stay listed until every sample runs. The remedy
+that the whole-circuit benches use, a restart from the last accepted point, is the next step.
