@@ -70,6 +70,10 @@ bpull VDD 0 i = {max(v(VDD) - pull_to, 0) / 2.5k} * min(max((time - {pull_start}
 * the error that each Newton solve leaves on the node also adds up to millivolts.
 .option reltol=1e-5 klu
 
+* Nanoampere currents on femtofarad nodes: with the default tolerances of 1 pA and 10 fC one
+* mismatch sample stops with a time step too small as P2 rises.
+.option abstol=1e-14 chgtol=1e-18
+
 .control
 run
 

@@ -22,8 +22,8 @@ this commit.
        from V_OC to the window after MC, which adds 2.5% to the mean
      - serious
      - SW2 limits its own current to 50 to 200 uA, so the fall takes 10 ms or less
-     - pswitch bench rows sw2_sat and sw2_low, met at every corner (128 to 147 uA, 29.4 uA at
-       20 mV); system bench figure fall_ms (row fall_after_mc): 1.88 to 3.62 ms where the
+     - pswitch bench rows sw2_sat and sw2_low, met at every corner with ISW from the bias
+       block (57.0 to 179.6 uA, 35.0 uA at 20 mV at slow_cold); system bench figure fall_ms (row fall_after_mc): 1.88 to 3.62 ms where the
        whole-circuit runs end, open at V_OC 1.3 V
    * - R2
      - RUN rose when MC fell, before P2, so the comparators read the unshared plate and the
@@ -52,8 +52,8 @@ this commit.
      - serious
      - the hysteresis is in the divider (tap 1/6 to about 1/5.2), falling trip 0.87 of the
        rising one; bias ready by 0.50 V
-     - detector bench: rise 0.584 to 0.614 V, fall 0.502 to 0.529 V, hysteresis 79.9 mV or
-       more and no glitches in 89 of 90 mismatch runs (one stops, listed); bias_startup 0.487
+     - detector bench: rise 0.584 to 0.614 V, fall 0.502 to 0.529 V, hysteresis 80.0 mV or
+       more and no glitches in 89 of 90 mismatch runs (one stops, listed, see D6); bias_startup 0.487
        V at worst; system vcell_min_v 0.618 V or more and no VD falls where the runs end
    * - R6
      - DIV8 used unsynchronised could load a count that gives P1 with one clock of MC or less
@@ -92,8 +92,8 @@ this commit.
        on and the storage feeds the dark cell
      - serious
      - SW2 conducts only while VCELL is above VSTO, by a nanoampere comparison that overrides Q
-     - pswitch bench figure reverse_na (row sw2_reverse): met at tt and slow_cold, 10.2 nA at
-       fast_hot (open); the whole-circuit lights-off case is not built yet (listed)
+     - pswitch bench figure reverse_na (row sw2_reverse): met at tt and slow_cold, 8.48 nA at
+       fast_hot (open, see D4); the whole-circuit lights-off case is not built yet (listed)
    * - D1
      - SW2's limit follows the bias current, but the power switch bench feeds ISW from an
        ideal 10 nA and puts only 0.3 V across SW2; with the real 18.7 nA at fast_hot SW2 would
@@ -101,8 +101,14 @@ this commit.
      - serious
      - the bench is to take ISW from the bias block at the real operating points, and the
        limit is to be set for the real bias spread
-     - open, listed as review_d1 in signoff/pending; sw2_sat and sw2_low still come from the
-       ideal 10 nA; the whole circuit's fall_after_mc and tracking_floor: fall_ms 1.88 to 3.62 ms and lowest cell voltage 0.618 V or more where the run ended
+     - the power switch bench takes ISW from the bias block (6.9 nA at slow_cold, 18.6 nA at
+       fast_hot) and measures SW2 at 0.3 V across, at V_OC 1.3 V with the storage at 0.3 V and
+       at V_OC 0.9 V with the storage at 0.6 V; SW2 is 60 um with a 1:1 gate sink, and its gate
+       goes to VSS within about 50 mV of the storage (doc/notes/pswitch-bias-spread.md).
+       ``signoff sim signoff/magvoc.toml pswitch --corner X`` gives sw2_sat 57.0 to 67.8 uA at
+       slow_cold, 91.5 to 99.3 uA at tt, 170.1 to 179.6 uA at fast_hot, and sw2_low 35.0 uA at
+       slow_cold, 46.4 uA at tt, 57.7 uA at fast_hot; the whole circuit's fall_after_mc and
+       tracking_floor have not been rerun with this switch
    * - D2
      - CMP_L's boost follows Q, which stays set through the open-load clocks, so the boost is
        on for about a third of a period
@@ -113,14 +119,22 @@ this commit.
      - the sampler bench loads the cell with ideal stand-ins for the controller
      - serious
      - the sampler bench is to run with the real bias, comparators and power switch
-     - open, listed as review_d3; the whole circuit's first held value (first_vh_err_pct,
-       row first_sample) is measured with every block real: -0.015 to -0.081 % where the run ended
+     - open, listed as review_d3 (doc/notes/sampler-real-load.md): a sampler deck with the
+       real bias, detector, comparators, latch, power switch and string on the cell stops with a
+       time step too small at a comparator snap or a driver edge before the sample in every
+       setting tried (tt, V_OC 1.3 V, by hand); up to P1 it gives the controller's load on
+       the open cell as 81.2 nA at tt and 179.6 nA at fast_hot, under the 250 nA of the
+       committed bench; the whole circuit's first held value (first_vh_err_pct, row
+       first_sample) is measured with every block real: -0.015 to -0.081 % where the run ended
    * - D4
      - the storage drains into a dark cell through SW2 alone (10.2 nA at fast_hot)
      - serious
      - both switches held off from the well, or a blocking device added
-     - open: sw2_reverse is listed at 10.2 nA, and the whole-circuit lights-off case is listed
-       as lights_off
+     - open after three recorded attempts (doc/notes/pswitch-reverse-leakage.md): SW1 is
+       now held off from the well in reverse and SW2 narrowed to 60 um, and
+       ``signoff sim signoff/magvoc.toml pswitch --corner fast_hot`` gives sw2_reverse
+       8.48 nA at fast_hot against 1 nA (0.74 nA at tt, 0.32 nA at slow_cold), listed; the
+       whole-circuit lights-off case is not built yet (listed as lights_off)
    * - D5
      - the whole circuit could not be simulated through its run: one diverged Newton
        iteration over a fold leaves NaN for every retry
@@ -136,8 +150,13 @@ this commit.
      - mismatch samples that stop were dropped from the rows' evidence
      - serious
      - every sample is to run to its end, none replaced
-     - open: detector tt sample 18 and sampler tt sample 20 at V_OC 1.3 V still stop, and
-       their rows are listed with the figures of the other samples
+     - open: ``signoff sim signoff/magvoc.toml detector`` runs 89 of 90 samples through
+       with the detector's estimated wire loads (10 fF on the tap, 5 fF on OUT1, Y and VDB),
+       and tt sample 1 still stops at the trip after three recorded attempts
+       (doc/notes/detector-trip-timestep.md), so the detector rows stay listed;
+       ``signoff sim signoff/magvoc.toml sampler`` runs all 60 samples of vmref_mismatch
+       through at tt with abstol 1e-14 and chgtol 1e-18 in the deck (sample 23 at V_OC 1.3 V
+       had stopped as P2 rose), worst -0.638 % at V_OC 1.3 V (row met)
    * - D7
      - share_settle_ms read 0.0037 at fast_hot and was taken for a figure without its prefix
      - minor

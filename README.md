@@ -40,18 +40,18 @@ met or not measured stand in signoff/pending with their reasons.
 | Controller current (controller_current) | 200 nA or less | no figure at V_OC 1.3 V; 95.7 nA at 1.1 V | tt | open: the counter skips the first sample |
 | Start-up from a dark cell (startup) | 2 periods or less | 0.934 | slow_cold, V_OC 0.9 V | met, schematic |
 | V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.640 % | fast_hot, V_OC 1.3 V | met, schematic |
-| V_M,ref with mismatch (vmref_mismatch) | within 1% | 59 of 60 runs within | tt, V_OC 1.3 V | open: one run stops (timestep too small) |
+| V_M,ref with mismatch (vmref_mismatch) | within 1% | -0.638 %, all 60 runs | tt, V_OC 1.3 V | met, schematic |
 | Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA | fast_hot, V_OC 1.3 V | met, schematic |
-| Detector rising trip, hysteresis (detector_rise, detector_hysteresis) | 0.60 V +/- 40 mV, 40 mV or more | 89 of 90 runs within | all corners, 30 samples | open: one run stops |
+| Detector rising trip, hysteresis (detector_rise, detector_hysteresis) | 0.60 V +/- 40 mV, 40 mV or more | 0.584 to 0.614 V, 80.0 mV or more in 89 of 90 runs | all corners, 30 samples | open: one run stops |
 | Bias start-up (bias_startup) | 0.50 V or less | 0.487 V | slow_cold | met, schematic |
 | Fall after MC (fall_after_mc, ours) | 10 ms or less | 3.62 ms | slow_cold, V_OC 1.3 V | open: no figure at V_OC 1.3 V (tt, fast_hot) |
 | First held value (first_sample, ours) | within 1% | -0.081 % | slow_cold, V_OC 1.3 V | open: as above |
 | Tracking floor (tracking_floor, ours) | 0.58 V or more | 0.618 V | tt, V_OC 0.9 V | open: as above |
 | Run cost (run_cost, ours) | 20 CPU-min or less | 49 to 69 CPU-min | all runs | missed |
 | Share settling (share_settle, ours) | 1000 us or less | 593 us | slow_cold, V_OC 0.9 V | met, schematic |
-| SW2 limit at 0.3 V (sw2_sat, ours) | 50 to 200 uA | 128 to 147 uA | all corners | met, schematic (ISW from an ideal source) |
-| SW2 at 20 mV (sw2_low, ours) | 25 uA or more | 29.4 uA | slow_cold | met, schematic (ISW from an ideal source) |
-| Storage into a dark cell (sw2_reverse, ours) | 1 nA or less | 10.2 nA | fast_hot | missed, schematic |
+| SW2 limit (sw2_sat, ours) | 50 to 200 uA | 57.0 to 179.6 uA | all corners, 0.3 V and 0.61 V across | met, schematic (ISW from the bias block) |
+| SW2 near the storage (sw2_low, ours) | 25 uA or more | 35.0 uA | slow_cold, 20 mV across | met, schematic (ISW from the bias block) |
+| Storage into a dark cell (sw2_reverse, ours) | 1 nA or less | 8.48 nA | fast_hot | missed after three attempts, schematic |
 | CMP_L tail and boosted delay (wcmp_tail, wcmp_delay, ours) | 100 mV or more, -25 to 50 us | 108 mV, -0.23 to 7.7 us | all corners | met, schematic |
 | Block currents at tt, V_OC 1.3 V (ours) | 10, 25, 30 nA | bias 5.5, detector 22.8, comparators 14.9 nA | tt | met, schematic |
 | Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks, RUN never before P2 | 10, 5 and 0 | all corners | met, schematic |
