@@ -27,9 +27,10 @@ xload2 vdl2 vd vdd 0 sg13g2_inv_1
 xload3 vdl3 vd vdd 0 sg13g2_inv_1
 
 * Nanoampere currents on femtofarad nodes: with the default tolerances of 1 pA and 10 fC the
-* step stalls where the outputs switch, or a latch flips within one long step.
+* step stalls where the outputs switch, or a latch flips within one long step. Steps of up to
+* 20 us still let one mismatch sample (tt, sample 1) meet the trip's fold in a single step.
 .option abstol=1e-14 chgtol=1e-18
-.tran 10u {tdown + 20m} 0 20u
+.tran 10u {tdown + 20m} 0 10u
 
 .control
 save v(vdd) v(vd) i(vib) i(vid)

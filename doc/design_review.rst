@@ -53,7 +53,7 @@ this commit.
      - the hysteresis is in the divider (tap 1/6 to about 1/5.2), falling trip 0.87 of the
        rising one; bias ready by 0.50 V
      - detector bench: rise 0.584 to 0.614 V, fall 0.502 to 0.529 V, hysteresis 80.0 mV or
-       more and no glitches in 89 of 90 mismatch runs (one stops, listed, see D6); bias_startup 0.487
+       more and no glitches in all 90 mismatch runs; bias_startup 0.487
        V at worst; system vcell_min_v 0.618 V or more and no VD falls where the runs end
    * - R6
      - DIV8 used unsynchronised could load a count that gives P1 with one clock of MC or less
@@ -150,10 +150,10 @@ this commit.
      - mismatch samples that stop were dropped from the rows' evidence
      - serious
      - every sample is to run to its end, none replaced
-     - open: ``signoff sim signoff/magvoc.toml detector`` runs 89 of 90 samples through
-       with the detector's estimated wire loads (10 fF on the tap, 5 fF on OUT1, Y and VDB),
-       and tt sample 1 still stops at the trip after three recorded attempts
-       (doc/notes/detector-trip-timestep.md), so the detector rows stay listed;
+     - ``signoff sim signoff/magvoc.toml detector`` runs all 90 samples through with the
+       detector's estimated wire loads (10 fF on the tap, 5 fF on OUT1, Y and VDB) and steps
+       of up to 10 us (doc/notes/detector-trip-timestep.md): rise 0.584 to 0.614 V,
+       hysteresis 80.0 mV or more, fall 0.529 V at most, no glitches (rows met);
        ``signoff sim signoff/magvoc.toml sampler`` runs all 60 samples of vmref_mismatch
        through at tt with abstol 1e-14 and chgtol 1e-18 in the deck (sample 23 at V_OC 1.3 V
        had stopped as P2 rose), worst -0.638 % at V_OC 1.3 V (row met)

@@ -42,7 +42,7 @@ met or not measured stand in signoff/pending with their reasons.
 | V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.640 % | fast_hot, V_OC 1.3 V | met, schematic |
 | V_M,ref with mismatch (vmref_mismatch) | within 1% | -0.638 %, all 60 runs | tt, V_OC 1.3 V | met, schematic |
 | Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA | fast_hot, V_OC 1.3 V | met, schematic |
-| Detector rising trip, hysteresis (detector_rise, detector_hysteresis) | 0.60 V +/- 40 mV, 40 mV or more | 0.584 to 0.614 V, 80.0 mV or more in 89 of 90 runs | all corners, 30 samples | open: one run stops |
+| Detector rising trip, hysteresis (detector_rise, detector_hysteresis) | 0.60 V +/- 40 mV, 40 mV or more | 0.584 to 0.614 V, 80.0 mV or more, all 90 runs | all corners, 30 samples | met, schematic |
 | Bias start-up (bias_startup) | 0.50 V or less | 0.487 V | slow_cold | met, schematic |
 | Fall after MC (fall_after_mc, ours) | 10 ms or less | 3.62 ms | slow_cold, V_OC 1.3 V | open: no figure at V_OC 1.3 V (tt, fast_hot) |
 | First held value (first_sample, ours) | within 1% | -0.081 % | slow_cold, V_OC 1.3 V | open: as above |

@@ -22,10 +22,9 @@ samples (`signoff sim signoff/magvoc.toml detector`).
 | 2. Attempt 1 and 10 fF on the tap, the node that VD moves through the divider's 10 Mohm | one: tt 1 |
 | 3. Attempt 2 and rshunt = 1e12 in the bench | two at fast_hot, and at slow_cold some samples tripped at VDD near 0.01 V, so rshunt changes what is measured |
 
-Each cure moves the failure to other samples, because the fold itself stays. By hand, the four
-samples of attempt 1 ran through with the tap load, and sample 18 ran through with the step
-limited to 5 us, which would make every run several times longer. We kept the wire loads of
-attempt 2, which belong in the schematic anyway, and no rshunt. With them, the 89 samples that run
-give a rising trip of 0.584 to 0.614 V, hysteresis of 80.0 to 86.7 mV, a falling trip of 0.502
-to 0.529 V and no glitches. The detector's rows stay listed until every sample runs. The remedy
-that the whole-circuit benches use, a restart from the last accepted point, is the next step.
+Each of these moved the failure to other samples, because the fold itself stays. We kept the
+wire loads of attempt 2, which belong in the schematic anyway, and no rshunt. By hand, tt sample
+1 then ran through with the step limited to 10 us, with reltol 1e-5, or with method=trap. The
+bench now limits the step to 10 us. With that, all 90 samples run to their end (63 CPU-min in
+all, about 40 CPU-s a run) and give a rising trip of 0.584 to 0.614 V, hysteresis of 80.0 to
+86.7 mV, a falling trip of 0.502 to 0.529 V and no glitches.
