@@ -3,8 +3,8 @@
 // A counter of 128 clocks (16 with div8) opens the load path with mc for the first five clocks
 // of every period, ten in the first period after a reset, and raises p1 in the last of them.
 // At the end of p1 the gates below run the sample in order: p1 falls, p2 rises, then mc falls
-// and run rises. vd low clears everything at once and holds mc high; its release and div8 are
-// synchronised to clk, and div8 is taken only at count 0.
+// and run rises. vd low clears everything but the div8 synchroniser and holds mc high; its
+// release and div8 are synchronised to clk, and div8 is taken only at count 0.
 
 module sequencer (
     input  logic clk,
@@ -24,14 +24,17 @@ module sequencer (
     logic       ready;
 
     always_ff @(posedge clk or negedge vd) begin
-        if (!vd) begin
-            vd_sync   <= 2'b00;
-            div8_sync <= 2'b00;
-        end else begin
-            vd_sync   <= {vd_sync[0], vd};
-            div8_sync <= {div8_sync[0], div8};
-        end
+        if (!vd)
+            vd_sync <= 2'b00;
+        else
+            vd_sync <= {vd_sync[0], vd};
     end
+
+    // DIV8 is synchronised without reset: it is valid by the time ready rises. Reset by VD, its
+    // first flip-flop could leave reset one clock after vd_sync on a slow VD edge, so the first
+    // count 0 would read the old DIV8 and the first period would run 128 clocks.
+    always_ff @(posedge clk)
+        div8_sync <= {div8_sync[0], div8};
 
     assign ready = vd_sync[1];
 
