@@ -107,8 +107,9 @@ this commit.
        goes to VSS within about 50 mV of the storage (doc/notes/pswitch-bias-spread.md).
        ``signoff sim signoff/magvoc.toml pswitch --corner X`` gives sw2_sat 57.0 to 67.8 uA at
        slow_cold, 91.5 to 99.3 uA at tt, 170.1 to 179.6 uA at fast_hot, and sw2_low 35.0 uA at
-       slow_cold, 46.4 uA at tt, 57.7 uA at fast_hot; the whole circuit's fall_after_mc and
-       tracking_floor have not been rerun with this switch
+       slow_cold, 46.4 uA at tt, 57.7 uA at fast_hot; with this switch the whole circuit gives
+       fall_after_mc 1.64 to 6.24 ms and tracking_floor 0.616 V or more at every point (CI run
+       of commit 7691a7d)
    * - D2
      - CMP_L's boost follows Q, which stays set through the open-load clocks, so the boost is
        on for about a third of a period
@@ -116,8 +117,10 @@ this commit.
      - the boost follows ON (Q and RUN), so CMP_L is boosted only while SW2 conducts
        (spice/magvoc.spice)
      - the system bench puts an ammeter in each comparator's supply and prints their mean
-       current over the second period (comparators_na) next to ictl_na; see the README's
-       results for the CI figures
+       current over the second period (comparators_na): 14.6 to 17.3 nA at tt, 11.7 and
+       14.5 nA at slow_cold, 30.9 and 39.7 nA at fast_hot; controller_current 83.6 nA at tt,
+       V_OC 1.3 V (CI run of commit 7691a7d), and 74.1 nA at V_OC 1.1 V against 95.7 nA
+       before the change
    * - D3
      - the sampler bench loads the cell with ideal stand-ins for the controller
      - serious
@@ -142,13 +145,17 @@ this commit.
      - the whole circuit could not be simulated through its run: one diverged Newton
        iteration over a fold leaves NaN for every retry
      - serious
-     - benches/restart.py restarts each run from its last accepted point; the clock phase is a
-       PWL with corners after every edge (doc/notes/system-clock-edge-one-step.md); a watch on
-       the logic restarts the run where a solve lands in a state that its inputs cannot
-       explain (doc/notes/system-newton-wrong-state.md)
-     - every whole-circuit run now reaches its end; the runs at tt (V_OC 0.9 and 1.1 V) and slow_cold (0.9 and 1.3 V) end with figures, function_tt +0.179 %, while at V_OC 1.3 V (tt, fast_hot) the counter skips the first sample (doc/notes/system-count-skip-1v3.md, listed) and fast_hot at V_OC 0.9 V does not end in time (listed); the run costs more than the 20
-       CPU-min of the plan (row run_cost, listed, doc/notes/system-run-cost.md), and VH's
-       droop over each hold is not printed yet (review_d5_droop)
+     - benches/restart.py restarts each run from its last accepted point, with short steps
+       after a NaN, every rising clock edge run with gear, a logic watch (flip-flops, counter,
+       latch) and a flat netlist that makes a restart about three times cheaper
+       (doc/notes/system-run-cost.md, system-count-skip-1v3.md, system-newton-wrong-state.md);
+       the DIV8 synchroniser lost its reset (doc/notes/sequencer-div8-release.md)
+     - CI run of commit 7691a7d: all eight whole-circuit runs end with figures and every
+       whole-circuit row is met at every point (mean cell voltage -0.511 to +0.772 %,
+       function_tt +0.461 %); each run costs 38.8 to 50.5 CPU-min against 20 (run_cost, listed
+       after three recorded attempts); VH's droop over each hold (vh_droop_mv, vh_leak_fa) is
+       +0.35 to +2.43 mV, 47 to 492 fA, which does not agree with sampler_leak's 1 to 68 fA
+       within a factor of two (listed as review_d5_droop)
    * - D6
      - mismatch samples that stop were dropped from the rows' evidence
      - serious
@@ -159,14 +166,19 @@ this commit.
        hysteresis 80.0 mV or more, fall 0.529 V at most, no glitches (rows met);
        ``signoff sim signoff/magvoc.toml sampler`` runs all 60 samples of vmref_mismatch
        through at tt with abstol 1e-14 and chgtol 1e-18 in the deck (sample 23 at V_OC 1.3 V
-       had stopped as P2 rose), worst -0.638 % at V_OC 1.3 V (row met)
+       had stopped as P2 rose), worst -0.638 % at V_OC 1.3 V on the schematic; in the CI run
+       of commit 7691a7d, on the extracted sampler, all 90 detector runs and all 60 sampler runs
+       ended, with vmref_mismatch -0.693 % at worst (rows met)
    * - D7
      - share_settle_ms read 0.0037 at fast_hot and was taken for a figure without its prefix
      - minor
-     - the sampler bench prints share_settle_us; the row share_settle is 1000 us or less
-     - row share_settle: 593 us at slow_cold, V_OC 0.9 V
+     - the sampler bench prints share_settle_us, listed in the bench's as_printed because the
+       share settles in under 1 us at fast_hot, V_OC 1.3 V
+     - row share_settle: 605 us at slow_cold, V_OC 0.9 V, 0.7 us at fast_hot (CI run of commit
+       7691a7d, extracted sampler)
    * - D8
      - the README's CI time was not what a clean clone takes
      - minor
      - the README gives the time of a clean-clone run of .ci/run with an empty HOME
-     - README, Running it: 73 minutes for a clean clone of this code, with the runs that did not end stopped; about 95 minutes expected with the committed limits
+     - README, Running it: 60 minutes of wall time and 423 CPU-minutes for a clean clone of
+       commit 7691a7d

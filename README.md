@@ -26,43 +26,47 @@ held node sees almost no voltage and the 40 pF hold loses femtoamperes.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of this commit (`bash .ci/run`, which runs
-`signoff run signoff/magvoc.toml`; report in build/signoff/magvoc/report.json), on the schematic
-with estimated wire loads. Nothing is extracted yet and there is no model yet. Rows that are not
-met or not measured stand in signoff/pending with their reasons.
+Every figure below comes from the clean-clone CI run of commit 7691a7d (`bash .ci/run` with an
+empty HOME; reports in build/signoff/magvoc/report.json and build/signoff/sampler/report.json).
+The sampler is simulated from its drawn and extracted layout in every bench, the whole circuit
+included; every other block is simulated from its schematic with estimated wire loads. There is
+no model yet. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Mean cell voltage, typical (function_tt) | within 3% of 0.7 V_OC | +0.179 % | tt, V_OC 1.1 V | met, schematic |
-| Mean cell voltage (mean_cell_voltage) | within 3% | +0.448 % at three of six points | slow_cold, V_OC 0.9 V | open: no figure at V_OC 1.3 V (tt, fast_hot); fast_hot 0.9 V does not end in time |
-| Mean cell voltage, slow (function_slow_0v9) | within 3% | +0.448 % | slow_cold, V_OC 0.9 V | met, schematic |
-| Mean cell voltage, fast (function_fast_1v3) | within 3% | no figure | fast_hot, V_OC 1.3 V | open: the counter skips the first sample |
-| Controller current (controller_current) | 200 nA or less | no figure at V_OC 1.3 V; 95.7 nA at 1.1 V | tt | open: the counter skips the first sample |
-| Start-up from a dark cell (startup) | 2 periods or less | 0.934 | slow_cold, V_OC 0.9 V | met, schematic |
-| V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.640 % | fast_hot, V_OC 1.3 V | met, schematic |
-| V_M,ref with mismatch (vmref_mismatch) | within 1% | -0.638 %, all 60 runs | tt, V_OC 1.3 V | met, schematic |
-| Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA | fast_hot, V_OC 1.3 V | met, schematic |
-| Detector rising trip, hysteresis (detector_rise, detector_hysteresis) | 0.60 V +/- 40 mV, 40 mV or more | 0.584 to 0.614 V, 80.0 mV or more, all 90 runs | all corners, 30 samples | met, schematic |
-| Bias start-up (bias_startup) | 0.50 V or less | 0.487 V | slow_cold | met, schematic |
-| Fall after MC (fall_after_mc, ours) | 10 ms or less | 3.62 ms | slow_cold, V_OC 1.3 V | open: no figure at V_OC 1.3 V (tt, fast_hot) |
-| First held value (first_sample, ours) | within 1% | -0.081 % | slow_cold, V_OC 1.3 V | open: as above |
-| Tracking floor (tracking_floor, ours) | 0.58 V or more | 0.618 V | tt, V_OC 0.9 V | open: as above |
-| Run cost (run_cost, ours) | 20 CPU-min or less | 49 to 69 CPU-min | all runs | missed |
-| Share settling (share_settle, ours) | 1000 us or less | 593 us | slow_cold, V_OC 0.9 V | met, schematic |
-| SW2 limit (sw2_sat, ours) | 50 to 200 uA | 57.0 to 179.6 uA | all corners, 0.3 V and 0.61 V across | met, schematic (ISW from the bias block) |
-| SW2 near the storage (sw2_low, ours) | 25 uA or more | 35.0 uA | slow_cold, 20 mV across | met, schematic (ISW from the bias block) |
-| Storage into a dark cell (sw2_reverse, ours) | 1 nA or less | 8.48 nA | fast_hot | missed after three attempts, schematic |
-| CMP_L tail and boosted delay (wcmp_tail, wcmp_delay, ours) | 100 mV or more, -25 to 50 us | 108 mV, -0.23 to 7.7 us | all corners | met, schematic |
-| Block currents at tt, V_OC 1.3 V (ours) | 10, 25, 30 nA | bias 5.5, detector 22.8, comparators 14.9 nA | tt | met, schematic |
-| Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks, RUN never before P2 | 10, 5 and 0 | all corners | met, schematic |
+| Mean cell voltage, typical (function_tt) | within 3% of 0.7 V_OC | +0.461 % | tt, V_OC 1.1 V | met |
+| Mean cell voltage (mean_cell_voltage) | within 3% | +0.772 % (six points, -0.511 to +0.772 %) | slow_cold, V_OC 0.9 V | met |
+| Mean cell voltage, slow (function_slow_0v9) | within 3% | +0.772 % | slow_cold, V_OC 0.9 V | met |
+| Mean cell voltage, fast (function_fast_1v3) | within 3% | -0.511 % | fast_hot, V_OC 1.3 V | met |
+| Controller current (controller_current) | 200 nA or less | 83.6 nA | tt, V_OC 1.3 V | met |
+| Start-up from a dark cell (startup) | 2 periods or less | 0.934 | slow_cold, V_OC 0.9 V | met |
+| V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.692 % | fast_hot, V_OC 1.3 V | met, extracted |
+| V_M,ref with mismatch (vmref_mismatch) | within 1% | -0.693 %, 60 of 60 runs | tt, V_OC 1.3 V | met, extracted |
+| Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA | fast_hot, V_OC 1.3 V | met, extracted |
+| Detector trips (detector_rise, detector_fall) | 0.60 V +/- 40 mV, 0.575 V or less | 0.584 to 0.614 V, 0.529 V, 90 of 90 runs | all corners | met |
+| Detector hysteresis, glitches | 40 mV or more, none | 80.0 mV, none | all corners, 30 samples | met |
+| Bias start-up (bias_startup) | 0.50 V or less | 0.487 V | slow_cold | met |
+| Fall after MC (fall_after_mc, ours) | 10 ms or less | 6.24 ms | slow_cold, V_OC 1.3 V | met |
+| First held value (first_sample, ours) | within 1% | -0.588 % | fast_hot, V_OC 1.3 V | met |
+| Tracking floor (tracking_floor, ours) | 0.58 V or more | 0.616 V | fast_hot, V_OC 0.9 V | met |
+| Sample period, gap, detector drops (ours) | 320 ms, 10 us, none | 320 ms, under 1 ns, none | all corners | met |
+| Run cost (run_cost, ours) | 20 CPU-min or less | 38.8 to 50.5 CPU-min | all corners | missed |
+| Share settling (share_settle, ours) | 1000 us or less | 605 us | slow_cold, V_OC 0.9 V | met, extracted |
+| SW2 limit at 0.3 V (sw2_sat, ours) | 50 to 200 uA | 57.0 to 179.6 uA | all corners, ISW from the bias | met |
+| SW2 at 20 mV (sw2_low, ours) | 25 uA or more | 35.0 uA | slow_cold | met |
+| Storage into a dark cell (sw2_reverse, ours) | 1 nA or less | 8.48 nA | fast_hot | missed after three attempts |
+| CMP_L tail and boosted delay (wcmp_tail, wcmp_delay, ours) | 100 mV or more, -25 to 50 us | 108 mV, -0.23 to 7.7 us | all corners | met |
+| Block currents at tt (ours) | 10, 25, 30 nA | bias 5.5, detector 22.8, comparators 14.9 nA | tt | met |
+| Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks, RUN never before P2 | 10, 5 and 0 | all corners | met |
 
-The whole-circuit figures at tt, V_OC 0.9 V, slow_cold, V_OC 0.9 and 1.3 V, and tt, V_OC 1.1 V
-come from runs that reached their end. At V_OC 1.3 V, at tt and at fast_hot, the sequencer's
-counter jumps past the count of the first sample at a clock edge, so MC falls with VH empty,
-SW2 pulls the cell down and the detector resets the sequencer, over and over
-(doc/notes/system-count-skip-1v3.md); whether the jump is a hold race of the counter or a
-numerical wrong state is not settled yet. The stretch row of 98% tracking efficiency cannot be
-met with the bench's cell (its maximum power point is at 0.756 V_OC) and waits for the model.
+In the whole circuit the two comparators draw 11.7 to 17.3 nA over a period at tt and slow_cold
+(39.7 nA at fast_hot, V_OC 1.3 V), and the controller 45 to 84 nA at tt and slow_cold (424 nA at
+fast_hot, V_OC 1.3 V, where the limit does not apply). VH rises by 0.35 to 0.72 mV over each
+hold at tt and slow_cold and by 2.0 to 2.4 mV at fast_hot, 47 to 492 fA on 40 pF, far more than
+the quiet hold's leakage from sampler_leak (1 fA at tt, 68 fA at fast_hot). That charge arrives
+with the window events, and its cause is still open (review_d5_droop in signoff/pending).
+The stretch row of 98% tracking efficiency cannot be met with the bench's cell (its maximum
+power point is at 0.756 V_OC) and waits for the model.
 
 ## Whole-circuit runs
 
@@ -131,11 +135,8 @@ make              # the whole circuit at tt, printing its figures
 make crossings    # block benches at the corner crossings, outside CI (doc/crossings.md)
 ```
 
-A clean clone with an empty HOME (`bash .ci/run` with CI=true) took 73 minutes of wall time on
-8 cores for this commit's code. In that run the fast_hot, V_OC 0.9 V system run was stopped after
-34 minutes, at 0.45 s of its 1 s, and three system runs at the corners' own supplies were
-stopped too; the committed configuration drops those three (every system row now runs at V_OC
-0.9 and 1.3 V) and stops a system run after 90 minutes, so the fast_hot, V_OC 0.9 V run ends
-there and a clean clone is expected to take about 95 minutes. That is an estimate from the run's
-parts, not a measured run. The longest run that ended was the system bench at slow_cold, V_OC
-1.3 V: 73 minutes of wall time, 69 CPU-min.
+A clean clone of commit 7691a7d with an empty HOME (`bash .ci/run` with CI=true) took 60
+minutes of wall time and 423 CPU-minutes on 8 cores, and ended with SIGNOFF OPEN for magvoc
+(every failure on the pending list) and SIGNOFF PASS for the drawn sampler. Most of it is the
+eight whole-circuit runs, 39 to 50 CPU-min each on one thread. `make crossings` runs the block
+benches at the crossings of the operating ranges outside CI (doc/crossings.md).

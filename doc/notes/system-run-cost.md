@@ -67,6 +67,12 @@ the hierarchical deck to within 1.2 uV on every node; the time steps differ slig
 the cards are printed with 16 digits and the matrix is ordered differently. The deck dumps that
 ngdebug writes at every restart (about 150 MB, read by nothing) go to /dev/null.
 
+Since then every rising clock edge also runs as its own short segment with gear
+(doc/notes/system-count-skip-1v3.md), which adds two segment starts and about 3 CPU-s per
+clock. In the CI run of commit 7691a7d the seven system runs cost 38.8 to 50.5 CPU-min each
+(41.2 at tt, V_OC 1.1 V, against 56 before), with 398 to 552 restarts, and the whole CI took
+60 minutes on 8 cores. The row run_cost stays open with that figure.
+
 ## What would bring it down
 
 Fewer transistors evaluated at every iteration: the sequencer's 57 cells hold 772 of the 942
