@@ -55,6 +55,13 @@ class Settings:
     edges: tuple = ()
     edge_lead: float = 2e-6
     edge_span: float = 50e-6
+    # the circuit: a top level with its instances, the fixture's sources and its kit cells,
+    # and .param lines for the fixture
+    top: str = "spice/magvoc.spice"
+    fixture: str = "benches/magvoc_fixture.spice"
+    fixture_cells: str = "benches/magvoc_fixture_cells.spice"
+    params: dict = field(default_factory=dict)
+    driven: frozenset = frozenset(DRIVEN)
 
 
 @dataclass
@@ -84,13 +91,13 @@ def spiceinit(folder, debug=True, dumps=False):
                 dump.symlink_to(os.devnull)
 
 
-def top_level(folder, ammeters=()):
+def top_level(folder, ammeters=(), top="spice/magvoc.spice"):
     """The top level without its block includes, which $SIGNOFF_NETLIST replaces.
 
     Each instance named in ammeters gets a zero-volt source in series with its first pin (the
     supply), read as i(v.xdut.vmeter_NAME).
     """
-    source = (ROOT / "spice/magvoc.spice").read_text().splitlines()
+    source = (ROOT / top).read_text().splitlines()
     kept = []
     for line in source:
         if line.lower().startswith(".include"):
@@ -109,7 +116,7 @@ def top_level(folder, ammeters=()):
     return path
 
 
-def flatten(folder, top):
+def flatten(folder, top, cells="benches/magvoc_fixture_cells.spice"):
     """The controller and the fixture's kit cells as one flat netlist, each model card once.
 
     Every kit transistor carries its own copies of the kit's model cards, and expanding them
@@ -126,7 +133,7 @@ def flatten(folder, top):
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {top}",
-        f".include {ROOT / 'benches/magvoc_fixture_cells.spice'}",
+        f".include {ROOT / cells}",
         ".control",
         "quit 0",
         ".endc",
@@ -203,7 +210,8 @@ def write_deck(path, start, until, settings, state, saved, flat, mode="plain"):
         *corner,
         f".include {flat}",
         f".param tshift={start!r}",
-        f".include {ROOT / 'benches/magvoc_fixture.spice'}",
+        *[f".param {name}={value!r}" for name, value in settings.params.items()],
+        f".include {ROOT / settings.fixture}",
         f"vphase phase 0 pwl({clock_phase(start, settings.tstop)})",
         f".option {settings.rescue_options if mode in ('rescue', 'edge') else settings.options}",
     ]
@@ -339,7 +347,8 @@ def run(folder, settings, keep, done=None, watch=None, initial=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, settings.nan_reports > 0)
-    flat = flatten(folder, top_level(folder, settings.ammeters))
+    flat = flatten(folder, top_level(folder, settings.ammeters, settings.top),
+                   settings.fixture_cells)
 
     start = 0.0
     state = None
@@ -417,7 +426,7 @@ def run(folder, settings, keep, done=None, watch=None, initial=None):
             break
 
         state = {name: float(rows[last, column[name]]) for name in saved
-                 if name.startswith("v(") and name not in DRIVEN}
+                 if name.startswith("v(") and name not in settings.driven}
         if settings.keep_states:
             (folder / f"state{index + 1:04d}.json").write_text(
                 json.dumps({"start": end, "state": state}))
