@@ -83,3 +83,19 @@ def minimum(time, signal, start, end):
     time, (signal,) = _check(time, signal)
     grid, (values,) = _window(time, [signal], start, end)
     return float(values.min())
+
+
+def drift(time, signal, events, start, end):
+    """Slope of signal read at the events within [start, end], fitted by least squares, and
+    the slope's standard error."""
+    time, (signal,) = _check(time, signal)
+    events = np.asarray(events, dtype=float)
+    events = events[(events >= start) & (events <= end)]
+    if events.size < 3:
+        raise FigureError(f"{events.size} events from {start:.6g} to {end:.6g} s, three needed")
+    values = np.interp(events, time, signal)
+    offset = events - events.mean()
+    slope = float(offset @ (values - values.mean()) / (offset @ offset))
+    residual = values - values.mean() - slope * offset
+    error = float(np.sqrt(residual @ residual / (events.size - 2) / (offset @ offset)))
+    return slope, error

@@ -258,16 +258,20 @@ def measure_system(wave, voc):
 
     result.append(("vcell_min_v", figures.minimum(time, wave["vcell"], mc_fall[0], end)))
 
-    # VH holds from the share until P1 of the next sample connects the 7-unit plate to T985
+    # VH holds from the share until P1 of the next sample connects the 7-unit plate to T985.
+    # It follows the cell by about 0.5% through the comparator inputs, and the cell stands at
+    # V_OC just before P1 but at 0.7 V_OC after the share, so VH is read at every release of
+    # CMP_H instead, where the cell is at the same point of the window each time.
     p1_rises = figures.crossings(time, wave["p1"], half, rising=True)
     p2_rises = figures.crossings(time, wave["p2"], half, rising=True)
+    setq_falls = figures.crossings(time, wave["setq"], half, rising=False)
     for sample in (first, second):
         held_from = figures.first_after(p2_rises, sample) + HOLD_SETTLE
         held_to = figures.first_after(p1_rises, held_from) - HOLD_GUARD
-        droop = (figures.value_at(time, wave["vh"], held_to)
-                 - figures.value_at(time, wave["vh"], held_from))
-        result.append(("vh_droop_mv", 1e3 * droop))
-        result.append(("vh_leak_fa", 1e15 * HELD_CAPACITANCE * droop / (held_to - held_from)))
+        slope, error = figures.drift(time, wave["vh"], setq_falls, held_from, held_to)
+        result.append(("vh_droop_mv", 1e3 * slope * (held_to - held_from)))
+        result.append(("vh_leak_fa", 1e15 * HELD_CAPACITANCE * slope))
+        result.append(("vh_leak_error_fa", 1e15 * HELD_CAPACITANCE * error))
 
     drops = figures.crossings(time, wave["vd"], half, rising=False)
     result.append(("vd_falls", int(np.count_nonzero(drops > first))))

@@ -83,6 +83,36 @@ class Averages(unittest.TestCase):
         self.assertAlmostEqual(figures.minimum(time, swapped, 0, 1), 0.5, places=3)
 
 
+class Drift(unittest.TestCase):
+
+    def test_slope_at_events(self):
+        time = np.linspace(0, 1, 100001)
+        swing = np.where(np.sin(2 * np.pi * 50 * time) > 0, 1e-3, -1e-3)
+        signal = 0.7 - 2e-3 * time + swing
+        events = np.arange(0.1, 0.9, 0.02) + 0.002
+        slope, error = figures.drift(time, signal, events, 0.05, 0.95)
+        self.assertAlmostEqual(slope, -2e-3, delta=1e-6)
+        self.assertLess(error, 1e-6)
+
+    def test_events_outside_ignored(self):
+        time = np.linspace(0, 1, 1001)
+        signal = np.where(time < 0.5, 0.0, 1.0 + time)
+        slope, _ = figures.drift(time, signal, [0.1, 0.2, 0.6, 0.7, 0.8], 0.55, 1.0)
+        self.assertAlmostEqual(slope, 1.0, places=9)
+
+    def test_two_events_fail(self):
+        time = np.linspace(0, 1, 11)
+        with self.assertRaises(figures.FigureError):
+            figures.drift(time, time, [0.2, 0.4, 0.9], 0.0, 0.5)
+
+    def test_nan_fails(self):
+        time = np.linspace(0, 1, 11)
+        signal = time.copy()
+        signal[3] = np.nan
+        with self.assertRaises(figures.FigureError):
+            figures.drift(time, signal, [0.2, 0.4, 0.6], 0.0, 1.0)
+
+
 class BadInput(unittest.TestCase):
 
     def test_nan(self):
@@ -111,18 +141,22 @@ SAMPLES = (0.300, 0.620, 0.940)
 GAP = 3e-6
 MC_DELAY = 5e-6
 HOLD_LEAKS = (-100e-15, 60e-15)
+# VH follows the cell through the comparator inputs
+COUPLING = 6e-3
 
 
 def whole_run():
     """Three divide-by-8 samples with every figure known in advance."""
     mc_falls = [sample + GAP + MC_DELAY for sample in SAMPLES]
     releases = [mc_falls[1] + 4e-3, mc_falls[2] + 6e-3]
-    dip = 0.5
+    mc_open = [(RELEASE, mc_falls[0])] + [(fall + 0.22, fall + 0.32) for fall in mc_falls[:2]]
+    # CMP_H trips every 8 ms while tracking
+    trips = [(start, start + 3e-3) for fall in mc_falls[:2]
+             for start in np.arange(fall + 12e-3, fall + 0.215, 8e-3)]
     edges = [RELEASE, *SAMPLES, *mc_falls, *releases, 0.8, 0.81,
-             *(sample - 0.02 for sample in SAMPLES)]
+             *(sample - 0.02 for sample in SAMPLES), *np.ravel(trips)]
     time = dense(*edges, *(sample + GAP for sample in SAMPLES))
     vdd = np.full_like(time, 0.75)
-    mc_open = [(RELEASE, mc_falls[0])] + [(fall + 0.22, fall + 0.32) for fall in mc_falls[:2]]
     mc = pulses(time, mc_open, 0.75)
     p1 = pulses(time, [(sample - 0.02, sample) for sample in SAMPLES], 0.75)
     p2 = 0.75 - pulses(time, [(sample - 0.02, sample + GAP) for sample in SAMPLES], 0.75)
@@ -139,8 +173,9 @@ def whole_run():
         held = (time >= shared + GAP) & (time < next_sample + GAP)
         since = np.minimum(time, next_sample - 0.02) - (shared + GAP)
         vh = np.where(held, vh + leak / 40e-12 * since, vh)
-    setq = pulses(time, [(fall - 0.1, release) for fall, release in zip(mc_falls[1:], releases)],
-                  0.75)
+    vh = vh + COUPLING * (vcell - tracking)
+    setq = pulses(time, [(fall - 0.1, release) for fall, release in zip(mc_falls[1:], releases)]
+                  + trips, 0.75)
     ictl = np.where(time < SAMPLES[1], 50e-9, 150e-9)
     ictl = np.where(time >= SAMPLES[2], 50e-9, ictl)
     icmph = np.full_like(time, 10e-9)
@@ -178,6 +213,11 @@ class SystemFigures(unittest.TestCase):
                 for sample, later in zip(SAMPLES, SAMPLES[1:])]
         expected = [1e3 * leak / 40e-12 * span for leak, span in zip(HOLD_LEAKS, held)]
         np.testing.assert_allclose(droops, expected, rtol=0.01)
+
+    def test_hold_droop_needs_trips(self):
+        self.wave["setq"] = np.zeros_like(self.wave["time"])
+        with self.assertRaises(figures.FigureError):
+            system.measure_system(self.wave, VOC)
 
     def test_both_falls_printed(self):
         falls = [value for name, value in system.measure_system(self.wave, VOC)
