@@ -139,8 +139,11 @@ this commit.
      - open after three recorded attempts (doc/notes/pswitch-reverse-leakage.md): SW1 is
        now held off from the well in reverse and SW2 narrowed to 60 um, and
        ``signoff sim signoff/magvoc.toml pswitch --corner fast_hot`` gives sw2_reverse
-       8.48 nA at fast_hot against 1 nA (0.74 nA at tt, 0.32 nA at slow_cold), listed; the
-       whole-circuit lights-off case is not built yet (listed as lights_off)
+       8.48 nA at fast_hot against 1 nA (0.74 nA at tt, 0.32 nA at slow_cold), listed; with
+       the light going off as MC starts (V_OC 1.3 V, VSTO 0.6 V) the whole circuit gives
+       lights_off 0.671 nA at tt, 0.317 nA at slow_cold and 6.94 nA at fast_hot against 1 nA
+       (``signoff sim signoff/magvoc.toml lights_off --corner X --at vdd=1.3 --at vsto=0.6``,
+       doc/notes/system-lights-off.md), listed
    * - D5
      - the whole circuit could not be simulated through its run: one diverged Newton
        iteration over a fold leaves NaN for every retry
