@@ -1,8 +1,12 @@
 """Tests of the lights-off figures (benches/lights_off.py)."""
 
+import contextlib
+import io
 import os
 import sys
+import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -193,6 +197,46 @@ class Switch(unittest.TestCase):
         self.assertFalse(switch(*self.rows(wave, 0.45)))
         self.assertFalse(switch(*self.rows(wave, end - 1e-3)))
         self.assertTrue(switch(*self.rows(wave, end + 1e-3)))
+
+
+class Command(unittest.TestCase):
+    """The bench's exit status, with the simulation replaced by a known run."""
+
+    def bench(self, ended, wave, stop):
+        def run(folder, settings, keep, done=None, watch=None):
+            kept = wave["time"] <= stop
+            names = ["time"] + list(lights_off.KEEP.values())
+            rows = np.column_stack([wave["time"][kept]]
+                                   + [wave[short][kept] for short in lights_off.KEEP])
+            for cut in (0.07, 0.08005):
+                done(names, rows[rows[:, 0] <= cut])
+            return restart.Result(names=names, rows=rows, ended=ended)
+
+        output = io.StringIO()
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}), \
+                mock.patch.object(lights_off.system, "sequencer_flops", return_value=["ready"]), \
+                mock.patch.object(lights_off.restart, "run", run), \
+                contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            code = lights_off.main(["lights_off.py"])
+        return code, output.getvalue()
+
+    def test_complete_run(self):
+        code, output = self.bench("figures complete", case(), 0.55)
+        self.assertEqual(code, 0)
+        printed = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+        self.assertAlmostEqual(float(printed["drain_na"]), 2.0, delta=0.01)
+        self.assertIn("cpu_min", printed)
+
+    def test_stopped_run_fails(self):
+        code, output = self.bench("segment 40 from 0.3 s made no progress (nan)", case(), 0.3)
+        self.assertEqual(code, 1)
+        self.assertNotIn("drain_na", output)
+
+    def test_run_without_its_window_fails(self):
+        code, output = self.bench("end", case(samples=SAMPLES[:1]), 0.55)
+        self.assertEqual(code, 1)
+        self.assertNotIn("drain_na", output)
 
 
 if __name__ == "__main__":
