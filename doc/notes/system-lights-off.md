@@ -7,14 +7,19 @@ The light goes off as MC starts, with V_OC 1.3 V and the storage at 0.6 V. The l
 switches the photocurrent off with a 1 ms edge as the first MC period starts. MC is held high
 through reset, so that period starts at the clock edge where the counter leaves reset. The
 runner cannot change a segment that has already run, so the light goes off at the start of the
-next segment, 50 us after that edge. The cell is then at about 0.96 V and still rising.
+next segment, 50 us after that edge. The cell is then at 0.96 V at tt and slow_cold and still
+rising. At fast_hot the counter left reset one clock earlier, at 0.76 V. Which edge releases the
+counter follows the step history at VD's release, as in sequencer-div8-release.md (a tt run with
+20 us steps released it at 0.08 s, the committed settings at 0.10 s), so the bench takes the
+edge from the run itself.
 
 At tt the run goes like this. The dark cell falls through the ten MC clocks to 0.80 V, P1
 samples it, and VH lands at 0.555 V, below the storage. Q is set and RUN rises, so SW2 dumps the
-cell into the storage (196 nC in 3.5 ms) until the reverse comparator pulls FWD low 6 mV above
+cell into the storage (196 nC in about 3 ms) until the reverse comparator pulls FWD low 6 mV above
 the storage. From there EN stays low. The cell falls below the storage 232 ms after the light
 went off, with Q and RUN still high, then the next period's five MC clocks and its sample
-follow, VH lands at 0.39 V and ON rises again.
+follow. The second sample comes from a cell at 0.56 V, under the supply range, and VH lands
+at 0.42 V, still below the cell, so ON rises again.
 
 drain_na is the mean current from the storage into the VSTO pin, read in a 0 V source in the
 storage lead (benches/lights_off_fixture.spice). It is averaged from the time the cell first
@@ -57,8 +62,7 @@ sample, and VD falls at 0.486 s, inside the window.
 
 At fast_hot 6.94 nA flows from the storage into the controller against 1 nA. SW2 is off the
 whole time: at every corner FWD falls as the dump ends, 5 to 8 mV above the storage, and stays
-low. The current
-grows with the reverse voltage, from 2.4 nA with the cell 1 mV below the storage to 8.7 nA at
+low. The current grows with the reverse voltage, from 2.4 nA with the cell 1 mV below the storage to 8.7 nA at
 85 mV below, which is the channel leakage of SW2 with its gate and well at VSTO, as in
 pswitch-reverse-leakage.md. At tt about 0.54 nA already flows while the cell is still 6 mV
 above the storage with SW2 off, and it rises only to 0.72 nA at 40 mV below.
