@@ -156,9 +156,12 @@ this commit.
      - CI run of commit 7691a7d: all eight whole-circuit runs end with figures and every
        whole-circuit row is met at every point (mean cell voltage -0.511 to +0.772 %,
        function_tt +0.461 %); each run costs 38.8 to 50.5 CPU-min against 20 (run_cost, listed
-       after three recorded attempts); VH's droop over each hold (vh_droop_mv, vh_leak_fa) is
-       +0.35 to +2.43 mV, 47 to 492 fA, which does not agree with sampler_leak's 1 to 68 fA
-       within a factor of two (listed as review_d5_droop)
+       after three recorded attempts); VH's drift over each hold is now fitted at the releases of
+       CMP_H, because VH follows the cell by 0.4 to 0.65% and the earlier endpoints were 110 to
+       350 mV of cell apart; refitted on those waveforms it is -10 to -18 fA at tt and
+       slow_cold, against under 1.1 fA from sampler_leak, and -5.1 to +2.4 fA at fast_hot,
+       inside sampler_leak's range over the window (doc/notes/system-vh-drift.md; the tt and
+       slow_cold disagreement is listed as review_d5_droop)
    * - D6
      - mismatch samples that stop were dropped from the rows' evidence
      - serious

@@ -61,10 +61,13 @@ no model yet. Rows that are not met stand in signoff/pending with their reasons.
 
 In the whole circuit the two comparators draw 11.7 to 17.3 nA over a period at tt and slow_cold
 (39.7 nA at fast_hot, V_OC 1.3 V), and the controller 45 to 84 nA at tt and slow_cold (424 nA at
-fast_hot, V_OC 1.3 V, where the limit does not apply). VH rises by 0.35 to 0.72 mV over each
-hold at tt and slow_cold and by 2.0 to 2.4 mV at fast_hot, 47 to 492 fA on 40 pF, far more than
-the quiet hold's leakage from sampler_leak (1 fA at tt, 68 fA at fast_hot). That charge arrives
-with the window events, and its cause is still open (review_d5_droop in signoff/pending).
+fast_hot, V_OC 1.3 V, where the limit does not apply). VH follows the cell by 0.4 to 0.65% through the comparator inputs, so its drift over
+a hold is read at the releases of CMP_H, where the cell is at the same point of the window each
+time. Refitted on the CI waveforms of commit 7691a7d it is -10 to -18 fA at tt and slow_cold
+(0.05 to 0.09 mV a hold) and -5.1 to +2.4 fA at fast_hot. The fast_hot figure lies inside
+sampler_leak's range over the window, but at tt and slow_cold sampler_leak finds under 1.1 fA,
+and the cause of the difference is still open (review_d5_droop in signoff/pending,
+doc/notes/system-vh-drift.md).
 The stretch row of 98% tracking efficiency cannot be met with the bench's cell (its maximum
 power point is at 0.756 V_OC) and waits for the model.
 
