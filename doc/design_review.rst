@@ -93,7 +93,9 @@ this commit.
      - serious
      - SW2 conducts only while VCELL is above VSTO, by a nanoampere comparison that overrides Q
      - pswitch bench figure reverse_na (row sw2_reverse): met at tt and slow_cold, 8.48 nA at
-       fast_hot (open, see D4); the whole-circuit lights-off case is not built yet (listed)
+       fast_hot (open, see D4); the whole-circuit lights-off bench (row lights_off) gives
+       0.671 nA at tt, 0.317 nA at slow_cold and 6.94 nA at fast_hot, the dump into the storage
+       ending as the reverse comparator takes SW2 off (doc/notes/system-lights-off.md, listed)
    * - D1
      - SW2's limit follows the bias current, but the power switch bench feeds ISW from an
        ideal 10 nA and puts only 0.3 V across SW2; with the real 18.7 nA at fast_hot SW2 would

@@ -55,6 +55,7 @@ no model yet. Rows that are not met stand in signoff/pending with their reasons.
 | SW2 limit at 0.3 V (sw2_sat, ours) | 50 to 200 uA | 57.0 to 179.6 uA | all corners, ISW from the bias | met |
 | SW2 at 20 mV (sw2_low, ours) | 25 uA or more | 35.0 uA | slow_cold | met |
 | Storage into a dark cell (sw2_reverse, ours) | 1 nA or less | 8.48 nA | fast_hot | missed after three attempts |
+| Storage into the controller, light off as MC starts (lights_off, ours) | 1 nA or less | 6.94 nA (0.671 at tt) | fast_hot, V_OC 1.3 V, VSTO 0.6 V | missed, same cause as sw2_reverse |
 | CMP_L tail and boosted delay (wcmp_tail, wcmp_delay, ours) | 100 mV or more, -25 to 50 us | 108 mV, -0.23 to 7.7 us | all corners | met |
 | Block currents at tt (ours) | 10, 25, 30 nA | bias 5.5, detector 22.8, comparators 14.9 nA | tt | met |
 | Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks, RUN never before P2 | 10, 5 and 0 | all corners | met |
