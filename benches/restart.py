@@ -50,6 +50,8 @@ class Settings:
     rescue_options: str = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-14"
     rescue_span: float = 1e-3
     rescue_reasons: tuple = ("flip-flop", "counter")
+    # every segment that starts at or after this time runs with the rescue options
+    rescue_from: float = float("inf")
     # rising clock edges: every segment stops just ahead of one and the edge itself runs with
     # the rescue options, because trap rings on the flip-flops' internal nodes
     edges: tuple = ()
@@ -62,6 +64,8 @@ class Settings:
     fixture_cells: str = "benches/magvoc_fixture_cells.spice"
     params: dict = field(default_factory=dict)
     driven: frozenset = frozenset(DRIVEN)
+    # .ic values of the first segment, which starts from uic
+    initial_ic: dict = field(default_factory=lambda: {"v(vsto)": "{vsto}"})
 
 
 @dataclass
@@ -205,6 +209,7 @@ def write_deck(path, start, until, settings, state, saved, flat, mode="plain"):
     """
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
     corner = [line for line in header if not line.lower().startswith((".lib", ".include"))]
+    tight = mode in ("rescue", "edge") or start >= settings.rescue_from
     lines = [
         f"* magvoc whole circuit from {start:.9g} s",
         *corner,
@@ -213,7 +218,7 @@ def write_deck(path, start, until, settings, state, saved, flat, mode="plain"):
         *[f".param {name}={value!r}" for name, value in settings.params.items()],
         f".include {ROOT / settings.fixture}",
         f"vphase phase 0 pwl({clock_phase(start, settings.tstop)})",
-        f".option {settings.rescue_options if mode in ('rescue', 'edge') else settings.options}",
+        f".option {settings.rescue_options if tight else settings.options}",
     ]
     if mode == "dense":
         # breakpoints every dense_step hold the steps short
@@ -221,7 +226,8 @@ def write_deck(path, start, until, settings, state, saved, flat, mode="plain"):
         corners = " ".join(f"{step * settings.dense_step!r} 0" for step in range(count + 1))
         lines.append(f"vdense dense 0 pwl({corners})")
     if state is None:
-        lines.append(".ic v(vsto)={vsto}")
+        for name, value in settings.initial_ic.items():
+            lines.append(f".ic {name}={value}")
     else:
         for name, value in state.items():
             lines.append(f".ic {name}={value!r}")

@@ -1,0 +1,205 @@
+"""Sampler on the real controller: V_M,ref taken from a settling cell loaded by every block.
+
+Run by signoff as a command bench: python3 benches/sampler_load.py
+"""
+
+import os
+import resource
+import sys
+import time as wallclock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import figures  # noqa: E402
+import restart  # noqa: E402
+
+# the timed levels of sampler_load_fixture.spice
+CLOCK = 20e-3
+GAP = 3e-6
+EDGE = 1e-6
+P1_RISE = 4 * CLOCK
+P1_FALL = 5 * CLOCK
+P2_FALL = P1_RISE - GAP - EDGE
+P2_RISE = P1_FALL + GAP
+
+SHARE_RATIO = 0.6895
+SHARE_PLATE = 0.3
+START_RATIO = 0.68
+ISC = 10e-6
+CELL_SLOPE = 8
+SETTLED = 1e-3
+SAMPLE_LEAD = 10e-6
+LOAD_FROM = 2e-3
+LOAD_TO = 0.1e-3
+HOLD_FROM = 5e-3
+HOLD_SPAN = 17e-3
+RUN_TAIL = 1e-3
+
+# Storage level against V_OC: the cell tracks 0.6 V above the storage at V_OC 1.3 V and only
+# 30 mV above it at 0.9 V, where SW2 runs in its low-drop mode.
+STORAGE = ((0.9, 0.6), (1.3, 0.3))
+
+KEEP = {
+    "vdd": "v(vdd)",
+    "tap": "v(xdut.t985)",
+    "vh": "v(xdut.vh)",
+    "plate": "v(xdut.xsampler.plate3)",
+    "p1": "v(xdut.p1)",
+    "p2": "v(xdut.p2)",
+    "q": "v(xdut.q)",
+    "load": "i(vload)",
+}
+
+
+def storage_level(voc):
+    levels, storages = zip(*STORAGE)
+    return float(np.interp(voc, levels, storages))
+
+
+def settled_after(time, error, start):
+    """The last time after start at which error falls below SETTLED."""
+    times = figures.crossings(time, error, SETTLED, rising=False)
+    times = times[times > start]
+    if times.size == 0:
+        raise figures.FigureError(f"no settling within {SETTLED:g} after {start:.6g} s")
+    return float(times[-1])
+
+
+def measure(wave, voc):
+    """Figures of the sample and the hold, as (name, value) pairs."""
+    time = wave["time"]
+    half = 0.5 * wave["vdd"]
+
+    # sample instant and share start at the sampler pins
+    p1_rises = figures.crossings(time, wave["p1"], half, rising=True)
+    p1_falls = figures.crossings(time, wave["p1"], half, rising=False)
+    if p1_rises.size != 1 or p1_falls.size != 1 or p1_falls[0] < p1_rises[0]:
+        raise figures.FigureError(f"P1 rises {p1_rises.size} and falls {p1_falls.size} times, "
+                                  "once each and in that order expected")
+    sample_at = float(p1_falls[0])
+    p2_falls = figures.crossings(time, wave["p2"], half, rising=False)
+    if p2_falls.size != 1 or p2_falls[0] > p1_rises[0]:
+        raise figures.FigureError("P2 does not fall once ahead of P1")
+    share_at = figures.first_after(figures.crossings(time, wave["p2"], half, rising=True),
+                                   sample_at)
+    before = sample_at - SAMPLE_LEAD
+
+    cell_at_sample = figures.value_at(time, wave["vdd"], before)
+    tap_at_sample = figures.value_at(time, wave["tap"], before)
+    vh_at_sample = figures.value_at(time, wave["vh"], before)
+    load_at_sample = figures.mean(time, wave["load"], sample_at - LOAD_FROM, sample_at - LOAD_TO)
+    # VH moves with the cell's ripple in the window by a few tenths of a millivolt, so the held
+    # value is its mean over whole window cycles, from one rise of Q to another
+    q_rises = figures.crossings(time, wave["q"], half, rising=True)
+    cycles = q_rises[(q_rises > share_at + HOLD_FROM) & (q_rises <= share_at + HOLD_SPAN)]
+    if cycles.size < 2:
+        raise figures.FigureError(f"{cycles.size} rises of Q in the hold, two or more needed")
+    vh_held = figures.mean(time, wave["vh"], cycles[0], cycles[-1])
+    ripple = -(figures.minimum(time, -wave["vh"], cycles[0], cycles[-1])
+               + figures.minimum(time, wave["vh"], cycles[0], cycles[-1]))
+
+    # The cell starts to fall as soon as MC does, and VH follows it by a few tenths of a
+    # millivolt while the share is still under way at slow_cold. The share is therefore taken as
+    # settled once the charge still to move between the plates is worth less than 0.1% of VH.
+    share_error = SHARE_PLATE * np.abs(wave["vh"] - wave["plate"]) / np.abs(wave["vh"])
+    shared_at = settled_after(time, share_error, share_at)
+    held_at = settled_after(time, np.abs(wave["vh"] / vh_held - 1), share_at)
+
+    # the cell's voltage at the sample load, from its diode law
+    if not 0 <= load_at_sample < ISC:
+        raise figures.FigureError(f"load of {load_at_sample:.4g} A outside the cell's range")
+    cell_loaded = voc / CELL_SLOPE * np.log((1 - load_at_sample / ISC)
+                                            * (np.exp(CELL_SLOPE) - 1) + 1)
+    return [
+        ("vmref_err_pct", 100 * (vh_held / (SHARE_RATIO * voc) - 1)),
+        ("share_settle_us", 1e6 * (shared_at - share_at)),
+        ("hold_settle_ms", 1e3 * (held_at - share_at)),
+        ("cell_sample_pct", 100 * (cell_at_sample / voc - 1)),
+        ("cell_load_pct", 100 * (cell_loaded / voc - 1)),
+        ("cell_settle_pct", 100 * (cell_at_sample / cell_loaded - 1)),
+        ("tap_err_pct", 100 * (tap_at_sample / (0.985 * cell_at_sample) - 1)),
+        ("track_err_pct", 100 * (vh_at_sample / tap_at_sample - 1)),
+        ("share_err_pct", 100 * (vh_held / (0.7 * vh_at_sample) - 1)),
+        ("hold_ripple_mv", 1e3 * ripple),
+        ("window_cycles", cycles.size - 1),
+        ("controller_load_na", 1e9 * load_at_sample),
+    ]
+
+
+def waveform(names, rows):
+    columns = {name: position for position, name in enumerate(names)}
+    missing = [name for name in KEEP.values() if name not in columns]
+    if missing:
+        raise figures.FigureError(f"no column {', '.join(missing)} in the run")
+    wave = {"time": rows[:, 0]}
+    for short, name in KEEP.items():
+        wave[short] = rows[:, columns[name]]
+    return wave
+
+
+def settings_for(voc):
+    """The run from uic with the cell at the bottom of an undershoot.
+
+    The controller's operating point does not converge (PSP 103 under OSDI), so every other node
+    starts at zero and the blocks settle within the first 100 us. VH starts empty as well, which
+    the sample does not see, because S3 empties the share plate and S1 drives VH from T985
+    through P1.
+    """
+    storage = storage_level(voc)
+    start = {"v(cell)": START_RATIO * voc, "v(vsto)": storage}
+    return restart.Settings(
+        tstop=P2_RISE + HOLD_SPAN + RUN_TAIL,
+        tmax=20e-6,
+        options="method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18",
+        rescue_options="method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-18",
+        edges=(P1_FALL,),
+        rescue_from=P1_FALL - restart.Settings.edge_lead,
+        fixture="benches/sampler_load_fixture.spice",
+        fixture_cells="benches/sampler_load_cells.spice",
+        params={"storage": storage},
+        driven=frozenset({"v(mc_level)", "v(p1_level)", "v(p2_level)", "v(vstore)",
+                          "v(vrefsource)", "v(phase)", "v(dense)"}),
+        initial_ic=start,
+    )
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: sampler_load.py", file=sys.stderr)
+        return 2
+    voc = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "segments"
+
+    started = wallclock.time()
+    result = restart.run(folder, settings_for(voc), list(KEEP.values()))
+    print(f"run ended: {result.ended}; {wallclock.time() - started:.0f} s of wall time")
+
+    # the whole command: flattening, every segment and this script
+    cpu = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        cpu += usage.ru_utime + usage.ru_stime
+    print(f"cpu_min = {cpu / 60:.3f}")
+    print(f"restarts = {result.restarts}")
+    print(f"points = {result.points}")
+    if result.ended != "end":
+        print(f"the run did not reach its end: {result.ended}", file=sys.stderr)
+        return 1
+
+    np.savez_compressed(Path(os.environ["SIGNOFF_DIR"]) / "wave.npz",
+                        names=np.array(result.names), rows=result.rows)
+    try:
+        values = measure(waveform(result.names, result.rows), voc)
+    except figures.FigureError as error:
+        print(f"no figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in values:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

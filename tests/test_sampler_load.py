@@ -1,0 +1,225 @@
+"""Tests of the figures of the sampler bench on the real controller (benches/sampler_load.py)."""
+
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+from unittest import mock
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import figures  # noqa: E402
+import restart  # noqa: E402
+import sampler_load  # noqa: E402
+
+VOC = 1.2
+SAMPLE = 0.1
+GAP = 3e-6
+SHARE = SAMPLE + GAP
+CELL = 0.99 * VOC
+TAP_ERROR = 2e-4
+LOAD = 100e-9
+SHARE_TAU = 20e-6
+DRIFT = -2e-3
+DRIFT_SPAN = 4e-3
+HELD_ERROR = -0.5e-2
+WINDOW_RISES = tuple(SHARE + 4.5e-3 + 3e-3 * cycle for cycle in range(5))
+RIPPLE = 0.1e-3
+
+
+def sample_run(tau=SHARE_TAU, drift=DRIFT):
+    """One sample and hold with every figure known in advance.
+
+    The cell sits at 0.99 V_OC through the sample and falls to 0.7 V_OC after the share. The
+    share between the 7 and 3 unit plates decays with tau, and both plates then drift by drift
+    over 4 ms, down to a held value 0.5% under 0.6895 V_OC. From the first rise of Q on, VH
+    ripples by 0.1 mV either way with the window's 3 ms cycle.
+    """
+    edges = (SAMPLE - 0.02, SAMPLE - 0.02 - GAP, SAMPLE, SHARE)
+    grid = [np.arange(0, 0.125, 10e-6), SHARE + np.geomspace(1e-9, 5e-3, 4000)]
+    grid += [edge + np.linspace(-3e-6, 3e-6, 61) for edge in edges]
+    time = np.unique(np.concatenate(grid))
+
+    since = np.clip(time - SHARE, 0, None)
+    vdd = CELL - (CELL - 0.7 * VOC) * np.clip(since / 5e-3, 0, 1)
+    p1 = VOC * ((time >= SAMPLE - 0.02) & (time < SAMPLE))
+    p2 = VOC * ((time < SAMPLE - 0.02 - GAP) | (time >= SHARE))
+    tap = 0.985 * vdd * (1 + TAP_ERROR)
+
+    tracked = 0.985 * CELL * (1 + TAP_ERROR)
+    held = 0.6895 * VOC * (1 + HELD_ERROR)
+    final = held - drift
+    difference = tracked * np.exp(-since / tau)
+    common = final + drift * np.clip(since / DRIFT_SPAN, 0, 1)
+    cycling = time >= WINDOW_RISES[0]
+    common += np.where(cycling, RIPPLE * np.sin(2 * np.pi * (time - WINDOW_RISES[0]) / 3e-3), 0)
+    q = VOC * sum((time >= rise) & (time < rise + 0.3e-3) for rise in WINDOW_RISES)
+    vh = np.where(time < SHARE, tap, common + 0.3 * difference)
+    plate = np.where(time < SHARE, 0.0, common - 0.7 * difference)
+    return {
+        "time": time, "vdd": vdd, "tap": tap, "vh": vh, "plate": plate, "p1": p1, "p2": p2,
+        "q": q, "load": np.full_like(time, LOAD),
+    }
+
+
+class KnownAnswer(unittest.TestCase):
+
+    def setUp(self):
+        self.got = dict(sampler_load.measure(sample_run(), VOC))
+
+    def test_held_value(self):
+        self.assertAlmostEqual(self.got["vmref_err_pct"], 100 * HELD_ERROR, delta=1e-4)
+
+    def test_share_settling(self):
+        # settled when 0.3 of the plate difference is 0.1% of VH
+        final = 0.6895 * VOC * (1 + HELD_ERROR) - DRIFT
+        tracked = 0.985 * CELL * (1 + TAP_ERROR)
+        expected = SHARE_TAU * np.log(0.3 * tracked * 0.999 / (1e-3 * final))
+        self.assertAlmostEqual(self.got["share_settle_us"], 1e6 * expected, delta=1.0)
+
+    def test_hold_settling(self):
+        held = 0.6895 * VOC * (1 + HELD_ERROR)
+        expected = DRIFT_SPAN * (1 - 1e-3 * held / abs(DRIFT))
+        self.assertAlmostEqual(self.got["hold_settle_ms"], 1e3 * expected, delta=0.01)
+
+    def test_cell_and_tap(self):
+        self.assertAlmostEqual(self.got["cell_sample_pct"], -1.0, delta=1e-6)
+        self.assertAlmostEqual(self.got["tap_err_pct"], 100 * TAP_ERROR, delta=1e-6)
+        self.assertAlmostEqual(self.got["track_err_pct"], 0.0, delta=1e-6)
+        self.assertAlmostEqual(self.got["controller_load_na"], 100.0, delta=1e-6)
+
+    def test_cell_load(self):
+        loaded = np.log((1 - LOAD / 10e-6) * (np.exp(8) - 1) + 1) / 8
+        self.assertAlmostEqual(self.got["cell_load_pct"], 100 * (loaded - 1), delta=1e-6)
+        self.assertAlmostEqual(self.got["cell_settle_pct"], 100 * (0.99 / loaded - 1), delta=1e-6)
+
+    def test_window(self):
+        # four rises of Q from 5 to 17 ms after the share
+        self.assertEqual(self.got["window_cycles"], 3)
+        self.assertAlmostEqual(self.got["hold_ripple_mv"], 2e3 * RIPPLE, delta=1e-4)
+
+    def test_share_error(self):
+        held = 0.6895 * VOC * (1 + HELD_ERROR)
+        tracked = 0.985 * CELL * (1 + TAP_ERROR)
+        self.assertAlmostEqual(self.got["share_err_pct"], 100 * (held / (0.7 * tracked) - 1),
+                               delta=1e-4)
+
+
+class Settling(unittest.TestCase):
+
+    def test_slow_share(self):
+        got = dict(sampler_load.measure(sample_run(tau=100e-6), VOC))
+        fast = dict(sampler_load.measure(sample_run(tau=50e-6), VOC))
+        self.assertAlmostEqual(got["share_settle_us"] / fast["share_settle_us"], 2.0, delta=0.01)
+
+    def test_drift_does_not_delay_the_share(self):
+        # a drift of either sign, larger than 0.1% of VH, moves both plates together
+        for drift in (-5e-3, 5e-3):
+            got = dict(sampler_load.measure(sample_run(drift=drift), VOC))
+            reference = dict(sampler_load.measure(sample_run(drift=0.0), VOC))
+            self.assertAlmostEqual(got["share_settle_us"], reference["share_settle_us"],
+                                   delta=0.5)
+
+    def test_last_settling_counts(self):
+        time = np.linspace(0, 1, 1001)
+        error = np.where(time < 0.2, 1.0, 0.0) + np.where((time > 0.5) & (time < 0.6), 1.0, 0.0)
+        self.assertAlmostEqual(sampler_load.settled_after(time, error, 0.0), 0.6, delta=1e-3)
+        flipped = np.where(time < 0.6, 1.0, 0.0)
+        self.assertAlmostEqual(sampler_load.settled_after(time, flipped, 0.0), 0.6, delta=1e-3)
+
+
+class BadRuns(unittest.TestCase):
+
+    def test_no_sample(self):
+        wave = sample_run()
+        wave["p1"] = np.zeros_like(wave["time"])
+        with self.assertRaises(figures.FigureError):
+            sampler_load.measure(wave, VOC)
+
+    def test_swapped_phases(self):
+        wave = sample_run()
+        wave["p1"], wave["p2"] = wave["p2"], wave["p1"]
+        with self.assertRaises(figures.FigureError):
+            sampler_load.measure(wave, VOC)
+
+    def test_run_ends_before_the_hold(self):
+        wave = sample_run()
+        kept = wave["time"] < SHARE + 10e-3
+        with self.assertRaises(figures.FigureError):
+            sampler_load.measure({name: values[kept] for name, values in wave.items()}, VOC)
+
+    def test_no_window(self):
+        wave = sample_run()
+        wave["q"] = np.where(wave["time"] > SHARE + 8e-3, 0.0, wave["q"])
+        with self.assertRaises(figures.FigureError):
+            sampler_load.measure(wave, VOC)
+
+    def test_nan(self):
+        wave = sample_run()
+        wave["vh"][len(wave["vh"]) // 2] = np.nan
+        with self.assertRaises(figures.FigureError):
+            sampler_load.measure(wave, VOC)
+
+    def test_negative_load(self):
+        wave = sample_run()
+        wave["load"] = -wave["load"]
+        with self.assertRaises(figures.FigureError):
+            sampler_load.measure(wave, VOC)
+
+    def test_missing_column(self):
+        names = ["time"] + [name for name in sampler_load.KEEP.values() if name != "v(xdut.vh)"]
+        with self.assertRaises(figures.FigureError):
+            sampler_load.waveform(names, np.zeros((3, len(names))))
+
+
+class Storage(unittest.TestCase):
+
+    def test_levels(self):
+        self.assertAlmostEqual(sampler_load.storage_level(1.3), 0.3)
+        self.assertAlmostEqual(sampler_load.storage_level(0.9), 0.6)
+        self.assertAlmostEqual(sampler_load.storage_level(1.1), 0.45)
+
+
+class FailedRun(unittest.TestCase):
+    """The command exits non-zero when the runner does not reach the end."""
+
+    def test_exit_code(self):
+        stopped = restart.Result(names=["time"], rows=np.empty((0, 1)), cpu_s=30.0,
+                                 ended="segment 4 from 0.1 s made no progress (nan)")
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.dict(os.environ, {"SIGNOFF_VDD": "1.3", "SIGNOFF_DIR": folder}), \
+                mock.patch.object(restart, "run", return_value=stopped):
+            self.assertEqual(sampler_load.main(["sampler_load.py"]), 1)
+
+
+class FirstSegment(unittest.TestCase):
+    """The first segment starts from uic with the bench's .ic values."""
+
+    def deck(self, settings):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text("* tt\n.param vdd=1.3\n")
+            deck = Path(folder) / "segment.sp"
+            with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": str(header)}):
+                restart.write_deck(deck, 0.0, 0.01, settings, None, None, "flat.spice")
+            return deck.read_text().splitlines()
+
+    def test_default_storage(self):
+        lines = self.deck(restart.Settings(tstop=0.01))
+        self.assertIn(".ic v(vsto)={vsto}", lines)
+        self.assertTrue(lines[-2].endswith(" uic"))
+
+    def test_bench_values(self):
+        lines = self.deck(sampler_load.settings_for(1.3))
+        self.assertIn(".ic v(cell)=0.884", [line[:17] for line in lines])
+        self.assertIn(".ic v(vsto)=0.3", lines)
+        self.assertNotIn(".ic v(vsto)={vsto}", lines)
+        self.assertTrue(lines[-2].endswith(" uic"))
+
+
+if __name__ == "__main__":
+    unittest.main()
