@@ -66,6 +66,8 @@ class Settings:
     driven: frozenset = frozenset(DRIVEN)
     # .ic values of the first segment, which starts from uic
     initial_ic: dict = field(default_factory=lambda: {"v(vsto)": "{vsto}"})
+    # a function of the start time and the state that may change the state before a restart
+    adjust: object = None
 
 
 @dataclass
@@ -433,6 +435,8 @@ def run(folder, settings, keep, done=None, watch=None, initial=None):
 
         state = {name: float(rows[last, column[name]]) for name in saved
                  if name.startswith("v(") and name not in settings.driven}
+        if settings.adjust is not None:
+            state = settings.adjust(end, state)
         if settings.keep_states:
             (folder / f"state{index + 1:04d}.json").write_text(
                 json.dumps({"start": end, "state": state}))

@@ -28,6 +28,7 @@ P2_RISE = P1_FALL + GAP
 SHARE_RATIO = 0.6895
 SHARE_PLATE = 0.3
 START_RATIO = 0.68
+PRESET = 0.5e-3
 ISC = 10e-6
 CELL_SLOPE = 8
 SETTLED = 1e-3
@@ -37,6 +38,10 @@ LOAD_TO = 0.1e-3
 HOLD_FROM = 5e-3
 HOLD_SPAN = 17e-3
 RUN_TAIL = 1e-3
+
+# VH, the share plate and the middle of S2, which P2 holds closed at the start
+HELD_NODES = ("xdut.vh", "xdut.xsampler.plate3", "xdut.xsampler.mid2")
+HELD_PLATES = 10
 
 # Storage level against V_OC: the cell tracks 0.6 V above the storage at V_OC 1.3 V and only
 # 30 mV above it at 0.9 V, where SW2 runs in its low-drop mode.
@@ -57,6 +62,104 @@ KEEP = {
 def storage_level(voc):
     levels, storages = zip(*STORAGE)
     return float(np.interp(voc, levels, storages))
+
+
+def held_plates(lines):
+    """Inner plate nodes of the kit capacitors on the held nodes, from the flat netlist.
+
+    The kit's cap_cmim puts 55 mohm (r1) ahead of its plate (c1). Under uic a plate without an
+    .ic starts at zero and empties the node it hangs on, so each one takes its node's value.
+    """
+    outer = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].lower().startswith("r.") and fields[0].endswith(".r1"):
+            outer[fields[0][2:-3]] = (fields[1], fields[2])
+    plates = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].lower().startswith("c.") and fields[0].endswith(".c1"):
+            pins = outer.get(fields[0][2:-3])
+            if pins is not None and pins[1] == fields[1] and pins[0] in HELD_NODES:
+                plates.append(fields[1])
+    return plates
+
+
+def held_preset(voc, flat):
+    """A restart adjustment that puts the held nodes at 0.6895 V_OC once, before P1.
+
+    The first segment starts from uic with VH empty, because a plate or switch node without a
+    consistent value stops the first step at some corners. The restart after it has every node
+    in hand, so VH, the share plate, the middle of S2 and their capacitor plates can be set there.
+    """
+    done = []
+
+    def adjust(start, state):
+        if done or start >= P1_RISE:
+            return state
+        plates = held_plates(Path(flat).read_text().splitlines())
+        if len(plates) != HELD_PLATES:
+            raise figures.FigureError(f"{len(plates)} capacitor plates on the held nodes, "
+                                      f"{HELD_PLATES} expected")
+        names = [f"v({node})" for node in list(HELD_NODES) + plates]
+        missing = [name for name in names if name not in state]
+        if missing:
+            raise figures.FigureError(f"no state for {', '.join(missing)}")
+        done.append(start)
+        return {**state, **{name: SHARE_RATIO * voc for name in names}}
+
+    return adjust
+
+
+class LatchWatch:
+    """Stops a segment whose Newton solve has left the window latch between the rails.
+
+    At the tolerances of the open-load clocks a solve can land Q near mid-rail, where it stays
+    and draws microamperes of crossover current from the cell.
+    """
+
+    MIDRAIL = 5e-6
+    LOGIC_FLOOR = 0.5
+
+    def __init__(self):
+        self.columns = ["v(vdd)", "v(xdut.q)"]
+        self.reason = ""
+        self.previous = None
+        self.base = 0
+        self.mid_since = None
+
+    def rewind(self, time, values):
+        self.previous = (float(time), np.asarray(values, dtype=float))
+        self.base = 0
+        self.mid_since = None
+
+    def scan(self, times, rows):
+        """Row number (counted from the last rewind) of the first broken row, or None."""
+        times = np.asarray(times, dtype=float)
+        rows = np.asarray(rows, dtype=float)
+        if rows.ndim != 2 or rows.shape[1] != len(self.columns) or len(times) != len(rows):
+            raise ValueError("rows do not match the watched columns")
+        if self.previous is None:
+            self.rewind(times[0], rows[0])
+        all_times = np.concatenate(([self.previous[0]], times))
+        all_rows = np.vstack((self.previous[1], rows))
+        self.previous = (float(times[-1]), rows[-1].copy())
+        base = self.base
+        self.base += len(rows)
+
+        vdd = all_rows[:, 0]
+        fraction = all_rows[:, 1] / np.maximum(vdd, 1e-9)
+        middle = (vdd > self.LOGIC_FLOOR) & (fraction > 0.2) & (fraction < 0.8)
+        for index in range(1, len(all_times)):
+            if not middle[index]:
+                self.mid_since = None
+                continue
+            if self.mid_since is None:
+                self.mid_since = (all_times[index], base + index - 1)
+            elif all_times[index] - self.mid_since[0] > self.MIDRAIL:
+                self.reason = "latch between rails"
+                return self.mid_since[1]
+        return None
 
 
 def settled_after(time, error, start):
@@ -140,29 +243,29 @@ def waveform(names, rows):
     return wave
 
 
-def settings_for(voc):
+def settings_for(voc, folder):
     """The run from uic with the cell at the bottom of an undershoot.
 
     The controller's operating point does not converge (PSP 103 under OSDI), so every other node
-    starts at zero and the blocks settle within the first 100 us. VH starts empty as well, which
-    the sample does not see, because S3 empties the share plate and S1 drives VH from T985
-    through P1.
+    starts at zero and the blocks settle within the first 100 us. The first segment ends at
+    PRESET, where VH is set.
     """
     storage = storage_level(voc)
-    start = {"v(cell)": START_RATIO * voc, "v(vsto)": storage}
     return restart.Settings(
         tstop=P2_RISE + HOLD_SPAN + RUN_TAIL,
         tmax=20e-6,
         options="method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18",
         rescue_options="method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-18",
-        edges=(P1_FALL,),
+        edges=(PRESET, P1_FALL),
         rescue_from=P1_FALL - restart.Settings.edge_lead,
         fixture="benches/sampler_load_fixture.spice",
         fixture_cells="benches/sampler_load_cells.spice",
         params={"storage": storage},
         driven=frozenset({"v(mc_level)", "v(p1_level)", "v(p2_level)", "v(vstore)",
                           "v(vrefsource)", "v(phase)", "v(dense)"}),
-        initial_ic=start,
+        initial_ic={"v(cell)": START_RATIO * voc, "v(vsto)": storage},
+        adjust=held_preset(voc, folder / "magvoc_flat.spice"),
+        rescue_reasons=("latch between rails",),
     )
 
 
@@ -174,7 +277,8 @@ def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"]) / "segments"
 
     started = wallclock.time()
-    result = restart.run(folder, settings_for(voc), list(KEEP.values()))
+    result = restart.run(folder, settings_for(voc, folder), list(KEEP.values()),
+                         watch=LatchWatch())
     print(f"run ended: {result.ended}; {wallclock.time() - started:.0f} s of wall time")
 
     # the whole command: flattening, every segment and this script

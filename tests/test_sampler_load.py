@@ -214,11 +214,90 @@ class FirstSegment(unittest.TestCase):
         self.assertTrue(lines[-2].endswith(" uic"))
 
     def test_bench_values(self):
-        lines = self.deck(sampler_load.settings_for(1.3))
+        lines = self.deck(sampler_load.settings_for(1.3, Path("flat.spice")))
         self.assertIn(".ic v(cell)=0.884", [line[:17] for line in lines])
         self.assertIn(".ic v(vsto)=0.3", lines)
         self.assertNotIn(".ic v(vsto)={vsto}", lines)
         self.assertTrue(lines[-2].endswith(" uic"))
+
+
+FLAT = """r.xdut.xsampler.x1.r1 xdut.vh xdut.xsampler.x1.1 r=55m
+c.xdut.xsampler.x1.c1 xdut.xsampler.x1.1 0 flatmodel0 l=51.64 w=51.64 scale=1
+r.xdut.xsampler.x36.r1 xdut.t985 xdut.xsampler.x36.1 r=55m
+c.xdut.xsampler.x36.c1 xdut.xsampler.x36.1 0 flatmodel1 l=25.82 w=25.82 scale=1
+r.xdut.xsampler.x7.r1 xdut.xsampler.plate3 xdut.xsampler.x7.1 r=55m
+c.xdut.xsampler.x7.c1 xdut.xsampler.x7.1 0 flatmodel0 l=51.64 w=51.64 scale=1
+r.xdut.xbias.xr1.r1 xdut.vh xdut.xbias.s r=2meg
+"""
+
+
+class HeldStart(unittest.TestCase):
+    """VH and the plates of its capacitors are set once, at the first restart before P1."""
+
+    def test_plates(self):
+        plates = sampler_load.held_plates(FLAT.splitlines())
+        self.assertEqual(plates, ["xdut.xsampler.x1.1", "xdut.xsampler.x7.1"])
+
+    def adjust(self, plates=10):
+        folder = tempfile.mkdtemp()
+        flat = Path(folder) / "flat.spice"
+        lines = []
+        for index in range(plates):
+            node = "xdut.vh" if index < 7 else "xdut.xsampler.plate3"
+            lines += [f"r.xdut.xsampler.x{index}.r1 {node} xdut.xsampler.x{index}.1 r=55m",
+                      f"c.xdut.xsampler.x{index}.c1 xdut.xsampler.x{index}.1 0 flatmodel0"]
+        flat.write_text("\n".join(lines) + "\n")
+        state = {f"v(xdut.xsampler.x{index}.1)": 0.0 for index in range(plates)}
+        state.update({"v(xdut.vh)": 0.01, "v(xdut.xsampler.plate3)": 0.01,
+                      "v(xdut.xsampler.mid2)": 0.01, "v(vdd)": 0.884})
+        return sampler_load.held_preset(1.3, flat), state
+
+    def test_once_before_p1(self):
+        adjust, state = self.adjust()
+        first = adjust(0.5e-3, state)
+        self.assertAlmostEqual(first["v(xdut.vh)"], 0.6895 * 1.3)
+        self.assertAlmostEqual(first["v(xdut.xsampler.x9.1)"], 0.6895 * 1.3)
+        self.assertEqual(first["v(vdd)"], 0.884)
+        self.assertEqual(adjust(1e-3, state)["v(xdut.vh)"], 0.01)
+
+    def test_not_after_p1(self):
+        adjust, state = self.adjust()
+        self.assertEqual(adjust(sampler_load.P1_RISE + 1e-3, state)["v(xdut.vh)"], 0.01)
+
+    def test_plate_missing(self):
+        adjust, state = self.adjust(plates=9)
+        with self.assertRaises(figures.FigureError):
+            adjust(0.5e-3, state)
+
+
+class Latch(unittest.TestCase):
+
+    def rows(self, q):
+        return np.column_stack((np.full(len(q), 1.0), q))
+
+    def test_between_rails(self):
+        times = 1e-6 * np.arange(20)
+        q = np.where((np.arange(20) >= 5) & (np.arange(20) < 15), 0.5, 1.0)
+        watch = sampler_load.LatchWatch()
+        self.assertEqual(watch.scan(times, self.rows(q)), 5)
+        self.assertEqual(watch.reason, "latch between rails")
+
+    def test_edge_passes(self):
+        times = 1e-6 * np.arange(20)
+        q = np.where(times < 5e-6, 0.0, np.where(times < 8e-6, 0.5, 1.0))
+        self.assertIsNone(sampler_load.LatchWatch().scan(times, self.rows(q)))
+
+    def test_across_calls(self):
+        times = 1e-6 * np.arange(20)
+        q = np.where(np.arange(20) >= 8, 0.4, 0.0)
+        watch = sampler_load.LatchWatch()
+        self.assertIsNone(watch.scan(times[:12], self.rows(q[:12])))
+        self.assertEqual(watch.scan(times[12:], self.rows(q[12:])), 8)
+
+    def test_dark_supply(self):
+        times = 1e-6 * np.arange(20)
+        rows = np.column_stack((np.full(len(times), 0.3), np.full(len(times), 0.15)))
+        self.assertIsNone(sampler_load.LatchWatch().scan(times, rows))
 
 
 if __name__ == "__main__":
