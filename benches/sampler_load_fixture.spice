@@ -12,7 +12,7 @@
 .param p2_rise = {p1_fall + gap}
 .param mc_fall = {p2_rise + edge + 2u}
 
-* cell, lit throughout; the runner starts it at the bottom of an undershoot
+* cell, lit for the whole run
 xcell cell 0 pv_cell voc={vdd} isc=10u ton=-0.5
 ccell cell 0 1u
 
@@ -20,7 +20,7 @@ ccell cell 0 1u
 vload cell vcell 0
 vctl vcell vdd 0
 
-* storage held at the level of the run
+* storage at the bench's level
 cstore vsto 0 47u
 rstore vsto vstore 10
 vstore vstore 0 {storage}

@@ -196,17 +196,32 @@ class FailedRun(unittest.TestCase):
             self.assertEqual(sampler_load.main(["sampler_load.py"]), 1)
 
 
-class FirstSegment(unittest.TestCase):
-    """The first segment starts from uic with the bench's .ic values."""
+class Decks(unittest.TestCase):
+    """The first segment starts from uic with the bench's .ic values, and the segments from
+    just before P1 falls run with the rescue options."""
 
-    def deck(self, settings):
+    def deck(self, settings, start=0.0, state=None):
         with tempfile.TemporaryDirectory() as folder:
             header = Path(folder) / "header.spice"
             header.write_text("* tt\n.param vdd=1.3\n")
             deck = Path(folder) / "segment.sp"
             with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": str(header)}):
-                restart.write_deck(deck, 0.0, 0.01, settings, None, None, "flat.spice")
+                restart.write_deck(deck, start, start + 0.01, settings, state, None,
+                                   "flat.spice")
             return deck.read_text().splitlines()
+
+    def test_options_by_start(self):
+        settings = sampler_load.settings_for(1.3, Path("flat.spice"))
+        state = {"v(vdd)": 1.29}
+        early = self.deck(settings, sampler_load.P1_FALL - 10e-6, state)
+        late = self.deck(settings, sampler_load.P1_FALL - 1e-6, state)
+        self.assertIn(f".option {settings.options}", early)
+        self.assertIn(f".option {settings.rescue_options}", late)
+        self.assertNotEqual(settings.options, settings.rescue_options)
+
+    def test_system_options_unchanged(self):
+        settings = restart.Settings(tstop=1.0)
+        self.assertIn(f".option {settings.options}", self.deck(settings, 0.5, {"v(vdd)": 0.8}))
 
     def test_default_storage(self):
         lines = self.deck(restart.Settings(tstop=0.01))
