@@ -124,14 +124,16 @@ this commit.
    * - D3
      - the sampler bench loads the cell with ideal stand-ins for the controller
      - serious
-     - the sampler bench is to run with the real bias, comparators and power switch
-     - open, listed as review_d3 (doc/notes/sampler-real-load.md): a sampler deck with the
-       real bias, detector, comparators, latch, power switch and string on the cell stops with a
-       time step too small at a comparator snap or a driver edge before the sample in every
-       setting tried (tt, V_OC 1.3 V, by hand); up to P1 it gives the controller's load on
-       the open cell as 81.2 nA at tt and 179.6 nA at fast_hot, under the 250 nA of the
-       committed bench; the whole circuit's first held value (first_vh_err_pct, row
-       first_sample) is measured with every block real: -0.015 to -0.081 % where the run ended
+     - the sampler bench (benches/sampler_load.py) runs spice/magvoc.spice on the cell with only
+       the sequencer replaced by timed levels through kit gates, in segments restarted from the
+       last accepted point, and SW2 pulls the cell back into the window after the sample
+       (doc/notes/sampler-real-load.md)
+     - rows vmref_accuracy and vmref_mismatch from that bench, ``signoff sim
+       signoff/magvoc.toml sampler`` at commit b202d33 on the extracted sampler. At the three
+       corners vmref_err_pct is -0.034 to -0.497 %, worst at fast_hot, V_OC 1.3 V, against
+       -0.315 to -0.692 % with the stand-ins. All 60 mismatch samples at tt run to their end,
+       with -0.380 % at worst. The open cell carries 46 to 195 nA of real load against the
+       250 nA sink (285 to 332 nA in all) of the first bench
    * - D4
      - the storage drains into a dark cell through SW2 alone (10.2 nA at fast_hot)
      - serious

@@ -27,7 +27,11 @@ held node sees almost no voltage and the 40 pF hold loses femtoamperes.
 ## Results
 
 Every figure below comes from the clean-clone CI run of commit 7691a7d (`bash .ci/run` with an
-empty HOME; reports in build/signoff/magvoc/report.json and build/signoff/sampler/report.json).
+empty HOME; reports in build/signoff/magvoc/report.json and build/signoff/sampler/report.json),
+except the V_M,ref and share-settling rows. Those come from the sampler bench on the real
+controller (benches/sampler_load.py), run with `signoff sim` at commit b202d33 at the three
+corners and with the 60 mismatch samples at tt, and not yet from a CI run
+(doc/notes/sampler-real-load.md).
 The sampler is simulated from its drawn and extracted layout in every bench, the whole circuit
 included; every other block is simulated from its schematic with estimated wire loads. There is
 no model yet. Rows that are not met stand in signoff/pending with their reasons.
@@ -40,8 +44,8 @@ no model yet. Rows that are not met stand in signoff/pending with their reasons.
 | Mean cell voltage, fast (function_fast_1v3) | within 3% | -0.511 % | fast_hot, V_OC 1.3 V | met |
 | Controller current (controller_current) | 200 nA or less | 83.6 nA | tt, V_OC 1.3 V | met |
 | Start-up from a dark cell (startup) | 2 periods or less | 0.934 | slow_cold, V_OC 0.9 V | met |
-| V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.692 % | fast_hot, V_OC 1.3 V | met, extracted |
-| V_M,ref with mismatch (vmref_mismatch) | within 1% | -0.693 %, 60 of 60 runs | tt, V_OC 1.3 V | met, extracted |
+| V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.497 % | fast_hot, V_OC 1.3 V | met, extracted, real load |
+| V_M,ref with mismatch (vmref_mismatch) | within 1% | -0.380 %, 60 of 60 runs | tt, V_OC 1.3 V | met, extracted, real load |
 | Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA | fast_hot, V_OC 1.3 V | met, extracted |
 | Detector trips (detector_rise, detector_fall) | 0.60 V +/- 40 mV, 0.575 V or less | 0.584 to 0.614 V, 0.529 V, 90 of 90 runs | all corners | met |
 | Detector hysteresis, glitches | 40 mV or more, none | 80.0 mV, none | all corners, 30 samples | met |
@@ -51,7 +55,7 @@ no model yet. Rows that are not met stand in signoff/pending with their reasons.
 | Tracking floor (tracking_floor, ours) | 0.58 V or more | 0.616 V | fast_hot, V_OC 0.9 V | met |
 | Sample period, gap, detector drops (ours) | 320 ms, 10 us, none | 320 ms, under 1 ns, none | all corners | met |
 | Run cost (run_cost, ours) | 20 CPU-min or less | 38.8 to 50.5 CPU-min | all corners | missed |
-| Share settling (share_settle, ours) | 1000 us or less | 605 us | slow_cold, V_OC 0.9 V | met, extracted |
+| Share settling (share_settle, ours) | 1000 us or less | 493 us | slow_cold, V_OC 0.9 V | met, extracted, real load |
 | SW2 limit at 0.3 V (sw2_sat, ours) | 50 to 200 uA | 57.0 to 179.6 uA | all corners, ISW from the bias | met |
 | SW2 at 20 mV (sw2_low, ours) | 25 uA or more | 35.0 uA | slow_cold | met |
 | Storage into a dark cell (sw2_reverse, ours) | 1 nA or less | 8.48 nA | fast_hot | missed after three attempts |

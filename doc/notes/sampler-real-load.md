@@ -54,16 +54,17 @@ Four things needed more than the runner already did.
    V_OC 1.3 V (S1's long device). The first segment now ends at 0.5 ms, and the restart there,
    which has every node, sets VH, the share plate, the middle of S2 and their ten plates to
    0.6895 V_OC (`adjust` in the runner's settings).
-2. With reltol 1e-4 in the window, Q made extra edges (at fast_hot, V_OC 1.3 V, six rises of Q in
-   the 12 ms where a run at reltol 1e-6 has three), so the window's events were wrong though the
-   held value was not. The open-load clocks run at reltol 1e-4, and every segment from 2 us
+2. With reltol 1e-4 in the window, Q made extra edges (at fast_hot, V_OC 1.3 V, seven rises of Q
+   in the 12 ms where a run at reltol 1e-6 has four), so the window's events were wrong though
+   the held value was not. The open-load clocks run at reltol 1e-4, and every segment from 2 us
    before P1 falls runs at reltol 1e-5 (`rescue_from`).
-3. At fast_hot, V_OC 0.9 V, a solve in the open-load clocks left Q near mid-rail for 7 ms, with
-   5 uA of crossover current from the cell, and the sample came out 1.6% low. A watch on the
-   latch (`LatchWatch`) stops a segment as soon as Q has stayed between 20% and 80% of VDD for
-   5 us, and the run goes on from the row before with the rescue options.
+3. At fast_hot, V_OC 0.9 V, in a version that still started VH empty, a solve in the open-load
+   clocks left Q near mid-rail for 7 ms, with 5 uA of crossover current from the cell, and the
+   sample came out 1.6% low. A watch on the latch (`LatchWatch`) stops a segment as soon as Q
+   has stayed between 20% and 80% of VDD for 5 us, and the run goes on from the row before with
+   the rescue options.
 4. The first bench measures VH at one instant, 17 ms after P2. On the real load VH moves with
-   the cell's ripple in the window, 0.38 to 0.49 mV peak to peak, so the held value is now the
+   the cell's ripple in the window, 0.35 to 0.56 mV peak to peak, so the held value is now the
    mean of VH over whole window cycles (between rises of Q from 5 to 17 ms after P2). The first
    bench also delays its pull by 2 ms so that the share settles before the cell moves. Here the
    cell falls at once, and VH follows it by about 0.4 mV/ms, so the share is taken as settled
@@ -75,28 +76,29 @@ and startup benches did before.
 
 ## Tolerance attempts
 
-All at the nominal point of the corner, V_OC 1.3 V unless given, with the held value as in
-point 4. The run at reltol 1e-6 took no restart at all.
+Each at the nominal point, from the version of the bench that still started VH empty, with the
+held value taken as in point 4. The run at reltol 1e-6 needed no restart at all.
 
-| Options | vmref_err_pct | Q rises in the hold | CPU-min |
-|---|---|---|---|
-| reltol 1e-6, tmax 10 us, fast_hot | -0.4905 | 4 (period 3.30 ms) | 3.5 |
-| reltol 1e-5, tmax 10 us, fast_hot | -0.4919 | 4 | 1.7 |
-| reltol 1e-4, tmax 20 us, fast_hot | -0.4913 | 7, wrong | 0.9 |
-| 1e-4 then 1e-5, abstol 1e-12, chgtol 1e-14, fast_hot | -0.4920 | period 3.21 to 3.27 ms | 0.7 |
-| 1e-4 then 1e-5, abstol 1e-14, chgtol 1e-18, fast_hot (chosen) | -0.4919 | 4 (period 3.30 ms) | 1.5 |
-| reltol 1e-6, tmax 10 us, slow_cold, V_OC 0.9 V | -0.0323 | | 3.4 |
-| 1e-4 then 1e-5 (chosen), slow_cold, V_OC 0.9 V | -0.0338 | | 1.5 |
+| Options | Corner, V_OC | vmref_err_pct | Rises of Q, 5 to 17 ms after P2 | CPU-min |
+|---|---|---|---|---|
+| reltol 1e-6, tmax 10 us | fast_hot, 1.3 V | -0.4905 | 4, every 3.30 ms | 3.5 |
+| reltol 1e-5, tmax 20 us | fast_hot, 1.3 V | -0.4919 | 4 | 1.6 |
+| reltol 1e-4, tmax 20 us | fast_hot, 1.3 V | -0.4913 | 7, three of them spurious | 0.9 |
+| 1e-4, then 1e-5 from the sample, abstol 1e-12, chgtol 1e-14 | fast_hot, 1.3 V | -0.4920 | 4, every 3.21 to 3.27 ms | 0.7 |
+| 1e-4, then 1e-5 from the sample, abstol 1e-14, chgtol 1e-18 | fast_hot, 1.3 V | -0.4919 | 4, every 3.30 ms | 1.5 |
+| reltol 1e-6, tmax 10 us | slow_cold, 0.9 V | -0.0323 | | 3.4 |
+| 1e-4, then 1e-5 from the sample, abstol 1e-14, chgtol 1e-18 | slow_cold, 0.9 V | -0.0338 | | 1.5 |
 
-The chosen settings agree with the run at reltol 1e-6 within 0.0015 points of vmref_err_pct.
-The looser abstol and chgtol would halve the cost, but they shorten the window's period by 1 to 3%.
+The last setting of each corner is the one the bench uses. It agrees with the run at reltol 1e-6
+within 0.0015 points of vmref_err_pct and keeps the window's period. The looser abstol and chgtol
+would halve the cost, but they shorten the period by 1 to 3%.
 
 ## Results
 
-From `signoff sim signoff/magvoc.toml sampler --corner X --at vdd=0.9,1.3 --samples 0` on the
-extracted sampler, against the first bench on the same corners
-(`signoff sim signoff/sampler.toml sampler`). The load is the cell's whole current over the 2 ms
-before the sample.
+From `signoff sim signoff/magvoc.toml sampler --corner X --at vdd=0.9,1.3 --samples 0` at
+commit b202d33, on the extracted sampler, against the first bench on the same corners
+(`signoff sim signoff/sampler.toml sampler`, same options). The load is the cell's whole current
+over the 2 ms before the sample.
 
 | Corner | V_OC | vmref_err_pct, real load | first bench | load, real | first bench | share_settle_us, real | first bench |
 |---|---|---|---|---|---|---|---|
@@ -104,19 +106,28 @@ before the sample.
 | tt | 1.3 V | -0.361 % | -0.672 % | 82.7 nA | 299 nA | 1.28 | 1.3 |
 | slow_cold | 0.9 V | -0.034 % | -0.326 % | 45.8 nA | 285 nA | 493 | 605 |
 | slow_cold | 1.3 V | -0.339 % | -0.674 % | 58.2 nA | 292 nA | 3.19 | 3.3 |
-| fast_hot | 0.9 V | FH09ERR | -0.315 % | FH09LOAD | 314 nA | FH09SHARE | 3.9 |
-| fast_hot | 1.3 V | FH13ERR | -0.692 % | FH13LOAD | 332 nA | FH13SHARE | 0.7 |
+| fast_hot | 0.9 V | -0.130 % | -0.315 % | 154.0 nA | 314 nA | 3.90 | 3.9 |
+| fast_hot | 1.3 V | -0.497 % | -0.692 % | 194.7 nA | 332 nA | 0.67 | 0.7 |
 
 The real controller loads the open cell by 46 to 195 nA, well under the first bench's 250 nA sink
 (285 to 332 nA with the string and the tails), so the first bench overstated the load term. Most
 of what remains is the cell still settling at the sample (-0.32 to -0.34% at V_OC 1.3 V), which
-the load does not change. Every hold settles within HOLDMAX ms of P2.
+the load does not change. Every hold settles within 1.9 ms of P2.
 
-MISMATCH
+With mismatch (`--corner tt --at vdd=0.9,1.3 --samples 30`) all 60 samples ran to their end.
+vmref_err_pct lies between -0.380 % (sample 6) and -0.346 % at V_OC 1.3 V and between -0.059 % and
+-0.027 % at V_OC 0.9 V, with a sigma of 0.008 points at both, against -0.693 % at worst for the
+first bench. The window moves more with mismatch than the held value does. Across the 30 samples
+at V_OC 1.3 V it is 20.3 to 33.9 mV wide (28.8 mV at the nominal point), its bottom sits between
+5.5 mV under and 4.1 mV over VH, which is CMP_L's offset and delay, and it cycles every 2.5 to
+4.1 ms.
 
-A run costs COSTRANGE CPU-min on one thread, restarts and the flattening included, against about
-0.2 for the first bench: 0.35 CPU-min for the 100 ms of open-load clocks, 0.2 for the 50 us
-around the sample and 0.5 to 0.9 for the 18 ms of window regulation, with 0 to 5 restarts.
+A run costs 1.4 to 2.5 CPU-min on one thread (1.8 on average over 68 runs), restarts and the
+flattening included, against about 0.2 for the first bench. Of that, 0.5 to 0.6 CPU-min go to the
+100 ms of open-load clocks, 0.2 to 0.4 to the 50 us around the sample and 0.9 to 1.1 to the 18 ms
+of window regulation, with 0 to 6 restarts. The runs shared the machine with other jobs, which
+makes the CPU time vary by some 20% from run to run. The 66 runs of a full sign-off add about
+120 CPU-min, some 15 minutes of wall time on eight cores.
 
 ## Status
 
