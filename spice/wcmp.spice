@@ -13,13 +13,14 @@ xlda A B VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * tail, twice the bias unit, same L as the bias diode so that the ratio holds
 xtail T NB VSS VSS sg13_hv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u
 
-* boost: a PB copy into a local diode while BOOST is high, ten times that into the tail
+* boost: a PB copy into a local diode while BOOST is high, five times that into the tail. More
+* boost takes the tail under 100 mV at ss, 0 C with best-case resistors.
 xbin BOOSTB BOOST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xbip BOOSTB BOOST VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xbsrc BS PB VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbsw NBB BOOSTB BS VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xbclr NBB BOOSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbd NBB NBB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbd NBB NBB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xbt T NBB VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * second stage, a quarter of the load current in both modes so that it stays balanced. While
