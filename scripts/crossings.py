@@ -16,6 +16,9 @@ CORNERS = "crossings/crossings.toml"
 BUILD = "build/crossings"
 DOC = "doc/crossings.md"
 
+# what a case reads besides the kit
+SOURCES = ["spice", "benches", "rtl", "layout", "signoff", "crossings", "scripts"]
+
 # bench and the blocks it exercises
 BENCHES = {
     "bias_start": "bias",
@@ -292,9 +295,21 @@ def group_folder(bench, corner):
     return os.path.join(BUILD, bench, corner)
 
 
-def run_group(config, bench, corner, cases_of_group):
+def source_state():
+    """Commit of the worktree and whether the files that a run reads differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise SystemExit("crossings: cannot read the commit: " + commit.stderr.strip())
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], capture_output=True,
+                             text=True, check=True)
+    return {"commit": commit.stdout.strip(), "changed": bool(changed.stdout.strip())}
+
+
+def run_group(config, bench, corner, cases_of_group, state):
     folder = group_folder(bench, corner)
     os.makedirs(folder, exist_ok=True)
+    with open(folder + ".source.json", "w") as handle:
+        json.dump(state, handle)
     generated = folder + ".toml"
     write_config(config, cases_of_group, generated, benches=(bench,))
     command = ["signoff", "run", generated, "--only", "spec", "-j", "1", "--out", folder, "-v"]
@@ -339,7 +354,8 @@ def main(argv=None):
 
     if not args.doc_only:
         with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-            runs = [pool.submit(run_group, config, bench, corner, cases_of_group)
+            state = source_state()
+            runs = [pool.submit(run_group, config, bench, corner, cases_of_group, state)
                     for (bench, corner), cases_of_group in groups(selected)]
             for run in runs:
                 run.result()
