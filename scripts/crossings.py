@@ -40,6 +40,12 @@ OWN_SUPPLY = {"wcmp"}
 # fast_hot_wcs), which signoff takes for a figure missing its prefix unless told otherwise.
 AS_PRINTED = {"sampler": ["share_settle_us"]}
 
+# cases that missed in an earlier run and were mended in the circuit, with their notes
+MENDED = {
+    "bias_startup_slow_cold_bcs_1v3": "doc/notes/bias-crossing-start.md",
+    "wcmp_tail_slow_cold_bcs_own": "doc/notes/wcmp-crossing-tail.md",
+}
+
 # vdd of each case where it is not the corner's own
 BOTH_ENDS = {"bias_start": [0.6, 1.3], "sampler": [0.9, 1.3], "sampler_leak": [0.9, 1.3],
              "pswitch": [0.9, 1.3]}
@@ -219,7 +225,7 @@ def case_results(found, items, figures, printed):
     return results
 
 
-def write_doc(results, path, run_text, corners=()):
+def write_doc(results, path, run_text, corners=(), netlists=None):
     lines = [
         "# Corner crossings",
         "",
@@ -252,6 +258,12 @@ def write_doc(results, path, run_text, corners=()):
         "settles in under a microsecond at fast_hot_wcs and V_OC 1.3 V, and signoff would take",
         "such a figure for one missing its prefix.",
         "",
+        "The crossings are kept here and not in signoff/magvoc.toml. A corner added to that",
+        "configuration would also run every row that names no corners of its own, among them the",
+        "whole-circuit mean_cell_voltage at two supplies and the 30 samples of vmref_mismatch, which",
+        "CI has no time for. A case that misses is mended in the circuit and stays a case here, or",
+        "it is listed in signoff/pending under crossings_ROW.",
+        "",
         "## Results",
         "",
         run_text,
@@ -264,6 +276,23 @@ def write_doc(results, path, run_text, corners=()):
         figure = "none" if result["figure"] is None else f"{result['figure']:.4g}"
         lines.append(f"| {case['blocks']} | {case['bench']} | {case['corner']} | {supply_text(case['vdd'])} "
                      f"| {row['name']} | {limit_text(row)} | {figure} | {result['status']} |")
+
+    if netlists:
+        lines += ["", "What each bench simulated, from signoff's note on the schematics and the netlists",
+                  "it wrote:", "", "| Bench | Schematics | Extracted layout |", "|---|---|---|"]
+        for bench, (notes, extracted) in netlists.items():
+            text = " ".join(notes) if notes else "no note in the report"
+            lines.append(f"| {bench} | {text.replace('|', '/')} | {', '.join(extracted) or 'none'} |")
+
+    mended = [result for result in results if result["name"] in MENDED]
+    if mended:
+        lines += ["", "## Mended cases", "",
+                  "These cases missed in an earlier run and were mended in the circuit. They stay",
+                  "cases here, so a change that loses them again shows in the next run.", "",
+                  "| Row | Figure | Result | Note |", "|---|---|---|---|"]
+        for result in mended:
+            figure = "none" if result["figure"] is None else f"{result['figure']:.4g}"
+            lines.append(f"| {result['name']} | {figure} | {result['status']} | {MENDED[result['name']]} |")
 
     missed = [result for result in results if result["status"] != "pass"]
     lines += ["", "## Misses", ""]
@@ -318,6 +347,48 @@ def run_group(config, bench, corner, cases_of_group, state):
     print(f"crossings: {bench} at {corner}, signoff exited with {completed.returncode}", flush=True)
 
 
+def group_facts(folder):
+    """Run time, signoff's notes on the netlists it simulated, and the source a group ran on."""
+    facts = {"seconds": None, "netlists": [], "extracted": [], "source": None}
+    try:
+        with open(os.path.join(folder, "report.json")) as handle:
+            spec = json.load(handle).get("checks", {}).get("spec", {})
+    except (OSError, ValueError):
+        spec = {}
+    facts["seconds"] = spec.get("seconds")
+    facts["netlists"] = [note for note in spec.get("notes", []) if "simulated" in note]
+
+    # signoff notes only the schematics; an extracted cell shows in the netlist it wrote
+    netlists = os.path.join(folder, "netlists")
+    if os.path.isdir(netlists):
+        for name in sorted(os.listdir(netlists)):
+            if not name.endswith(".spice") or name.endswith(".schematic.spice"):
+                continue
+            with open(os.path.join(netlists, name)) as handle:
+                if "extracted" in handle.readline():
+                    facts["extracted"].append(name[:-len(".spice")])
+
+    try:
+        with open(folder + ".source.json") as handle:
+            facts["source"] = json.load(handle)
+    except (OSError, ValueError):
+        pass
+    return facts
+
+
+def source_text(states):
+    """Which commit the groups ran on, in words; None stands for a group that recorded none."""
+    commits = sorted({state["commit"] for state in states if state})
+    if not commits:
+        return "on sources that no group recorded"
+    text = "on commit " + commits[0] if len(commits) == 1 else "on commits " + ", ".join(commits)
+    if any(state is None for state in states):
+        text += " (some groups recorded no commit)"
+    if any(state and state["changed"] for state in states):
+        text += " with uncommitted changes to the sources"
+    return text
+
+
 def all_results(found):
     items, figures, printed = {}, {}, set()
     for (bench, corner), _ in groups(found):
@@ -365,10 +436,18 @@ def main(argv=None):
     ran = {(result["case"]["bench"], result["case"]["corner"], result["case"]["vdd"])
            for result in results if result["status"] != "not run"}
     met = sum(result["status"] == "pass" for result in results)
-    run_text = (f"{len(ran)} of {len(keys)} cases ran, each as one ngspice run on one thread "
-                "with the kit's corner models supplied by signoff, on the schematics with "
-                f"estimated wire loads. {met} of {len(results)} rows were met.")
-    write_doc(results, DOC, run_text, corners)
+
+    facts = {key: group_facts(group_folder(*key)) for key, _ in groups(found)}
+    seconds = sum(fact["seconds"] or 0 for fact in facts.values())
+    netlists = {}
+    for (bench, _), fact in facts.items():
+        notes, extracted = netlists.setdefault(bench, ([], []))
+        notes += [note for note in fact["netlists"] if note not in notes]
+        extracted += [cell for cell in fact["extracted"] if cell not in extracted]
+    run_text = (f"{len(ran)} of {len(keys)} cases ran {source_text([fact['source'] for fact in facts.values()])}, "
+                "each as one ngspice run on one thread with the kit's corner models supplied by "
+                f"signoff, {seconds / 60:.0f} CPU-min in all. {met} of {len(results)} rows were met.")
+    write_doc(results, DOC, run_text, corners, netlists)
 
     bad = [result for result in results if result["status"] != "pass"]
     print(f"crossings: {len(results) - len(bad)} of {len(results)} rows met, written to {DOC}")

@@ -81,6 +81,21 @@ class CrossingsTest(unittest.TestCase):
         self.assertIn("| wcmp_delay_fast_hot_wcs_own | not run | ngspice stopped: timestep too small |",
                       text)
 
+    def test_mended_case_listed_with_note(self):
+        items, figures, printed = crossings.read_results(RUN)
+        results = crossings.case_results(self.found(), items, figures, printed)
+        path = os.path.join(self.folder.name, "crossings.md")
+        saved = crossings.MENDED
+        crossings.MENDED = {"vmref_accuracy_fast_hot_wcs_1v3": "doc/notes/example.md"}
+        try:
+            crossings.write_doc(results, path, "Three cases.")
+        finally:
+            crossings.MENDED = saved
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn("| vmref_accuracy_fast_hot_wcs_1v3 | 1.25 | fail | doc/notes/example.md |", text)
+        self.assertNotIn("| vmref_accuracy_fast_hot_wcs_0v9 | -0.64 | pass | doc/notes", text)
+
     def test_longest_bench_first(self):
         rows = crossings.source_rows(self.config)
         order = [bench for (bench, corner), _ in crossings.groups(crossings.cases(self.corners, rows,
@@ -102,6 +117,40 @@ class CrossingsTest(unittest.TestCase):
             json.dump({"checks": {"lock": {}}}, handle)
         with self.assertRaises(ValueError):
             crossings.read_results(self.folder.name)
+
+    def test_source_named_by_commit(self):
+        clean = {"commit": "abc1234", "changed": False}
+        self.assertEqual(crossings.source_text([clean, clean]), "on commit abc1234")
+        self.assertEqual(crossings.source_text([clean, {"commit": "0f07b9b", "changed": True}]),
+                         "on commits 0f07b9b, abc1234 with uncommitted changes to the sources")
+        self.assertEqual(crossings.source_text([None, clean]),
+                         "on commit abc1234 (some groups recorded no commit)")
+        self.assertEqual(crossings.source_text([None]), "on sources that no group recorded")
+
+    def test_group_facts(self):
+        folder = os.path.join(self.folder.name, "wcmp", "slow_cold_bcs")
+        os.makedirs(folder)
+        with open(os.path.join(folder, "report.json"), "w") as handle:
+            json.dump({"checks": {"spec": {"seconds": 12.5, "notes": [
+                "wcmp_tail_slow_cold_bcs_own: row wcmp_tail at one crossing",
+                "bias, wcmp: simulated from the SPICE netlist, with no layout extracted"]}}}, handle)
+        with open(folder + ".source.json", "w") as handle:
+            json.dump({"commit": "abc1234", "changed": False}, handle)
+        os.makedirs(os.path.join(folder, "netlists"))
+        for name, first in (("sampler.spice", "* sampler, extracted by Magic"),
+                            ("wcmp.schematic.spice", "* wcmp extracted"), ("latch.spice", "* latch")):
+            with open(os.path.join(folder, "netlists", name), "w") as handle:
+                handle.write(first + "\n.end\n")
+        facts = crossings.group_facts(folder)
+        self.assertEqual(facts["extracted"], ["sampler"])
+        self.assertEqual(facts["seconds"], 12.5)
+        self.assertEqual(facts["netlists"],
+                         ["bias, wcmp: simulated from the SPICE netlist, with no layout extracted"])
+        self.assertEqual(facts["source"]["commit"], "abc1234")
+
+    def test_group_facts_without_report(self):
+        facts = crossings.group_facts(os.path.join(self.folder.name, "absent"))
+        self.assertEqual(facts, {"seconds": None, "netlists": [], "extracted": [], "source": None})
 
     def test_unknown_row_is_not_run(self):
         results = crossings.case_results(self.found(), {}, {}, set())

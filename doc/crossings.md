@@ -28,90 +28,119 @@ The sampler bench's share_settle_us is declared as printed (as_printed), because
 settles in under a microsecond at fast_hot_wcs and V_OC 1.3 V, and signoff would take
 such a figure for one missing its prefix.
 
+The crossings are kept here and not in signoff/magvoc.toml. A corner added to that
+configuration would also run every row that names no corners of its own, among them the
+whole-circuit mean_cell_voltage at two supplies and the 30 samples of vmref_mismatch, which
+CI has no time for. A case that misses is mended in the circuit and stays a case here, or
+it is listed in signoff/pending under crossings_ROW.
+
 ## Results
 
-36 of 36 cases ran, each as one ngspice run on one thread with the kit's corner models supplied by signoff, on the schematics with estimated wire loads. 73 of 78 rows were met.
+36 of 36 cases ran on commit 992bc1a, each as one ngspice run on one thread with the kit's corner models supplied by signoff, 44 CPU-min in all. 75 of 78 rows were met.
 
 | Block | Bench | Crossing | vdd (V) | Row | Limit | Figure | Result |
 |---|---|---|---|---|---|---|---|
-| bias | bias_start | slow_cold_low | 0.6 | bias_startup | at most 0.5 V | 0.471 | pass |
-| detector | detector | slow_cold_low | 0.9 | detector_rise | 0.56 to 0.64 V | 0.6011 | pass |
-| detector | detector | slow_cold_low | 0.9 | detector_hysteresis | at least 40 mV | 84.75 | pass |
+| bias | bias_start | slow_cold_low | 0.6 | bias_startup | at most 0.5 V | 0.4579 | pass |
+| detector | detector | slow_cold_low | 0.9 | detector_rise | 0.56 to 0.64 V | 0.6013 | pass |
+| detector | detector | slow_cold_low | 0.9 | detector_hysteresis | at least 40 mV | 84.98 | pass |
 | detector | detector | slow_cold_low | 0.9 | detector_fall | at most 0.575 V | 0.5163 | pass |
 | detector | detector | slow_cold_low | 0.9 | detector_glitches | at most 0 | 0 | pass |
-| wcmp, latch | wcmp | slow_cold_low | own | wcmp_tail | at least 100 mV | 108.2 | pass |
-| wcmp, latch | wcmp | slow_cold_low | own | wcmp_delay | -25 to 50 us | 7.308 | pass |
-| sampler, wstring | sampler | slow_cold_low | 0.9 | vmref_accuracy | -1 to 1 % | -0.2763 | pass |
-| sampler, wstring | sampler | slow_cold_low | 0.9 | share_settle | at most 1000 us | 592.6 | pass |
+| wcmp, latch | wcmp | slow_cold_low | own | wcmp_tail | at least 100 mV | 128.6 | pass |
+| wcmp, latch | wcmp | slow_cold_low | own | wcmp_delay | -25 to 50 us | 17.5 | pass |
+| sampler, wstring | sampler | slow_cold_low | 0.9 | vmref_accuracy | -1 to 1 % | -0.3259 | pass |
+| sampler, wstring | sampler | slow_cold_low | 0.9 | share_settle | at most 1000 us | 604.5 | pass |
 | sampler, wstring | sampler_leak | slow_cold_low | 0.9 | hold_leakage | at most 150 fA | 0.1123 | pass |
-| pswitch | pswitch | slow_cold_low | 0.9 | sw2_sat | 50 to 200 uA | 128.4 | pass |
-| pswitch | pswitch | slow_cold_low | 0.9 | sw2_low | at least 25 uA | 29.41 | pass |
-| pswitch | pswitch | slow_cold_low | 0.9 | sw2_reverse | at most 1 nA | 0.2294 | pass |
+| pswitch | pswitch | slow_cold_low | 0.9 | sw2_sat | 50 to 200 uA | 57.04 | pass |
+| pswitch | pswitch | slow_cold_low | 0.9 | sw2_low | at least 25 uA | 35.01 | pass |
+| pswitch | pswitch | slow_cold_low | 0.9 | sw2_reverse | at most 1 nA | 0.3215 | pass |
 | sequencer | sequencer | slow_cold_low | 0.9 | sequencer_first_mc | 10 | 10 | pass |
 | sequencer | sequencer | slow_cold_low | 0.9 | sequencer_mc | 5 | 5 | pass |
 | sequencer | sequencer | slow_cold_low | 0.9 | sequencer_run_order | at most 0 | 0 | pass |
 | bias | bias_start | fast_hot_low | 0.6 | bias_startup | at most 0.5 V | 0.31 | pass |
-| detector | detector | fast_hot_low | 0.9 | detector_rise | 0.56 to 0.64 V | 0.6027 | pass |
-| detector | detector | fast_hot_low | 0.9 | detector_hysteresis | at least 40 mV | 82.66 | pass |
-| detector | detector | fast_hot_low | 0.9 | detector_fall | at most 0.575 V | 0.5201 | pass |
+| detector | detector | fast_hot_low | 0.9 | detector_rise | 0.56 to 0.64 V | 0.6028 | pass |
+| detector | detector | fast_hot_low | 0.9 | detector_hysteresis | at least 40 mV | 82.75 | pass |
+| detector | detector | fast_hot_low | 0.9 | detector_fall | at most 0.575 V | 0.52 | pass |
 | detector | detector | fast_hot_low | 0.9 | detector_glitches | at most 0 | 0 | pass |
-| wcmp, latch | wcmp | fast_hot_low | own | wcmp_tail | at least 100 mV | 302.6 | pass |
-| wcmp, latch | wcmp | fast_hot_low | own | wcmp_delay | -25 to 50 us | -0.226 | pass |
-| sampler, wstring | sampler | fast_hot_low | 0.9 | vmref_accuracy | -1 to 1 % | -0.2584 | pass |
-| sampler, wstring | sampler | fast_hot_low | 0.9 | share_settle | at most 1000 us | 3.7 | pass |
+| wcmp, latch | wcmp | fast_hot_low | own | wcmp_tail | at least 100 mV | 283.7 | pass |
+| wcmp, latch | wcmp | fast_hot_low | own | wcmp_delay | -25 to 50 us | 1.666 | pass |
+| sampler, wstring | sampler | fast_hot_low | 0.9 | vmref_accuracy | -1 to 1 % | -0.3152 | pass |
+| sampler, wstring | sampler | fast_hot_low | 0.9 | share_settle | at most 1000 us | 3.9 | pass |
 | sampler, wstring | sampler_leak | fast_hot_low | 0.9 | hold_leakage | at most 150 fA | 49.68 | pass |
-| pswitch | pswitch | fast_hot_low | 0.9 | sw2_sat | 50 to 200 uA | 137.2 | pass |
-| pswitch | pswitch | fast_hot_low | 0.9 | sw2_low | at least 25 uA | 31.27 | pass |
-| pswitch | pswitch | fast_hot_low | 0.9 | sw2_reverse | at most 1 nA | 10.17 | fail |
+| pswitch | pswitch | fast_hot_low | 0.9 | sw2_sat | 50 to 200 uA | 179.6 | pass |
+| pswitch | pswitch | fast_hot_low | 0.9 | sw2_low | at least 25 uA | 57.73 | pass |
+| pswitch | pswitch | fast_hot_low | 0.9 | sw2_reverse | at most 1 nA | 8.482 | fail |
 | sequencer | sequencer | fast_hot_low | 0.9 | sequencer_first_mc | 10 | 10 | pass |
 | sequencer | sequencer | fast_hot_low | 0.9 | sequencer_mc | 5 | 5 | pass |
 | sequencer | sequencer | fast_hot_low | 0.9 | sequencer_run_order | at most 0 | 0 | pass |
 | bias | bias_start | fast_hot_wcs | 0.6 | bias_startup | at most 0.5 V | 0.2993 | pass |
 | bias | bias_start | fast_hot_wcs | 1.3 | bias_startup | at most 0.5 V | 0.3636 | pass |
-| detector | detector | fast_hot_wcs | 1.3 | detector_rise | 0.56 to 0.64 V | 0.6143 | pass |
-| detector | detector | fast_hot_wcs | 1.3 | detector_hysteresis | at least 40 mV | 83.61 | pass |
-| detector | detector | fast_hot_wcs | 1.3 | detector_fall | at most 0.575 V | 0.5307 | pass |
+| detector | detector | fast_hot_wcs | 1.3 | detector_rise | 0.56 to 0.64 V | 0.6144 | pass |
+| detector | detector | fast_hot_wcs | 1.3 | detector_hysteresis | at least 40 mV | 83.78 | pass |
+| detector | detector | fast_hot_wcs | 1.3 | detector_fall | at most 0.575 V | 0.5306 | pass |
 | detector | detector | fast_hot_wcs | 1.3 | detector_glitches | at most 0 | 0 | pass |
-| wcmp, latch | wcmp | fast_hot_wcs | own | wcmp_tail | at least 100 mV | 285.2 | pass |
-| wcmp, latch | wcmp | fast_hot_wcs | own | wcmp_delay | -25 to 50 us | 1.735 | pass |
-| sampler, wstring | sampler | fast_hot_wcs | 0.9 | vmref_accuracy | -1 to 1 % | -0.2753 | pass |
-| sampler, wstring | sampler | fast_hot_wcs | 0.9 | share_settle | at most 1000 us | 4.6 | pass |
-| sampler, wstring | sampler | fast_hot_wcs | 1.3 | vmref_accuracy | -1 to 1 % | -0.6477 | pass |
+| wcmp, latch | wcmp | fast_hot_wcs | own | wcmp_tail | at least 100 mV | 298.3 | pass |
+| wcmp, latch | wcmp | fast_hot_wcs | own | wcmp_delay | -25 to 50 us | 4.47 | pass |
+| sampler, wstring | sampler | fast_hot_wcs | 0.9 | vmref_accuracy | -1 to 1 % | -0.3209 | pass |
+| sampler, wstring | sampler | fast_hot_wcs | 0.9 | share_settle | at most 1000 us | 4.8 | pass |
+| sampler, wstring | sampler | fast_hot_wcs | 1.3 | vmref_accuracy | -1 to 1 % | -0.6893 | pass |
 | sampler, wstring | sampler | fast_hot_wcs | 1.3 | share_settle | at most 1000 us | 0.8 | pass |
 | sampler, wstring | sampler_leak | fast_hot_wcs | 0.9 | hold_leakage | at most 150 fA | 49.68 | pass |
 | sampler, wstring | sampler_leak | fast_hot_wcs | 1.3 | hold_leakage | at most 150 fA | 68.17 | pass |
-| pswitch | pswitch | fast_hot_wcs | 0.9 | sw2_sat | 50 to 200 uA | 137.2 | pass |
-| pswitch | pswitch | fast_hot_wcs | 0.9 | sw2_low | at least 25 uA | 31.27 | pass |
-| pswitch | pswitch | fast_hot_wcs | 0.9 | sw2_reverse | at most 1 nA | 10.17 | fail |
-| pswitch | pswitch | fast_hot_wcs | 1.3 | sw2_sat | 50 to 200 uA | 139.2 | pass |
-| pswitch | pswitch | fast_hot_wcs | 1.3 | sw2_low | at least 25 uA | 31.27 | pass |
-| pswitch | pswitch | fast_hot_wcs | 1.3 | sw2_reverse | at most 1 nA | 10.17 | fail |
+| pswitch | pswitch | fast_hot_wcs | 0.9 | sw2_sat | 50 to 200 uA | 93.34 | pass |
+| pswitch | pswitch | fast_hot_wcs | 0.9 | sw2_low | at least 25 uA | 57.73 | pass |
+| pswitch | pswitch | fast_hot_wcs | 0.9 | sw2_reverse | at most 1 nA | 8.457 | fail |
+| pswitch | pswitch | fast_hot_wcs | 1.3 | sw2_sat | 50 to 200 uA | 100.6 | pass |
+| pswitch | pswitch | fast_hot_wcs | 1.3 | sw2_low | at least 25 uA | 57.73 | pass |
+| pswitch | pswitch | fast_hot_wcs | 1.3 | sw2_reverse | at most 1 nA | 8.457 | fail |
 | sequencer | sequencer | fast_hot_wcs | 1.3 | sequencer_first_mc | 10 | 10 | pass |
 | sequencer | sequencer | fast_hot_wcs | 1.3 | sequencer_mc | 5 | 5 | pass |
 | sequencer | sequencer | fast_hot_wcs | 1.3 | sequencer_run_order | at most 0 | 0 | pass |
-| bias | bias_start | slow_cold_bcs | 0.6 | bias_startup | at most 0.5 V | 0.4746 | pass |
-| bias | bias_start | slow_cold_bcs | 1.3 | bias_startup | at most 0.5 V | 0.5059 | fail |
+| bias | bias_start | slow_cold_bcs | 0.6 | bias_startup | at most 0.5 V | 0.474 | pass |
+| bias | bias_start | slow_cold_bcs | 1.3 | bias_startup | at most 0.5 V | 0.489 | pass |
 | detector | detector | slow_cold_bcs | 0.9 | detector_rise | 0.56 to 0.64 V | 0.6004 | pass |
-| detector | detector | slow_cold_bcs | 0.9 | detector_hysteresis | at least 40 mV | 83.95 | pass |
+| detector | detector | slow_cold_bcs | 0.9 | detector_hysteresis | at least 40 mV | 84.07 | pass |
 | detector | detector | slow_cold_bcs | 0.9 | detector_fall | at most 0.575 V | 0.5164 | pass |
 | detector | detector | slow_cold_bcs | 0.9 | detector_glitches | at most 0 | 0 | pass |
-| wcmp, latch | wcmp | slow_cold_bcs | own | wcmp_tail | at least 100 mV | 96.3 | fail |
-| wcmp, latch | wcmp | slow_cold_bcs | own | wcmp_delay | -25 to 50 us | 3.88 | pass |
-| sampler, wstring | sampler | slow_cold_bcs | 0.9 | vmref_accuracy | -1 to 1 % | -0.2629 | pass |
-| sampler, wstring | sampler | slow_cold_bcs | 0.9 | share_settle | at most 1000 us | 477.1 | pass |
-| sampler, wstring | sampler | slow_cold_bcs | 1.3 | vmref_accuracy | -1 to 1 % | -0.6201 | pass |
-| sampler, wstring | sampler | slow_cold_bcs | 1.3 | share_settle | at most 1000 us | 2.5 | pass |
+| wcmp, latch | wcmp | slow_cold_bcs | own | wcmp_tail | at least 100 mV | 116.5 | pass |
+| wcmp, latch | wcmp | slow_cold_bcs | own | wcmp_delay | -25 to 50 us | 10.91 | pass |
+| sampler, wstring | sampler | slow_cold_bcs | 0.9 | vmref_accuracy | -1 to 1 % | -0.3245 | pass |
+| sampler, wstring | sampler | slow_cold_bcs | 0.9 | share_settle | at most 1000 us | 489.4 | pass |
+| sampler, wstring | sampler | slow_cold_bcs | 1.3 | vmref_accuracy | -1 to 1 % | -0.6777 | pass |
+| sampler, wstring | sampler | slow_cold_bcs | 1.3 | share_settle | at most 1000 us | 2.7 | pass |
 | sampler, wstring | sampler_leak | slow_cold_bcs | 0.9 | hold_leakage | at most 150 fA | 0.1123 | pass |
 | sampler, wstring | sampler_leak | slow_cold_bcs | 1.3 | hold_leakage | at most 150 fA | 0.1603 | pass |
-| pswitch | pswitch | slow_cold_bcs | 0.9 | sw2_sat | 50 to 200 uA | 128.4 | pass |
-| pswitch | pswitch | slow_cold_bcs | 0.9 | sw2_low | at least 25 uA | 29.41 | pass |
-| pswitch | pswitch | slow_cold_bcs | 0.9 | sw2_reverse | at most 1 nA | 0.2294 | pass |
-| pswitch | pswitch | slow_cold_bcs | 1.3 | sw2_sat | 50 to 200 uA | 154.2 | pass |
-| pswitch | pswitch | slow_cold_bcs | 1.3 | sw2_low | at least 25 uA | 29.41 | pass |
-| pswitch | pswitch | slow_cold_bcs | 1.3 | sw2_reverse | at most 1 nA | 0.2283 | pass |
+| pswitch | pswitch | slow_cold_bcs | 0.9 | sw2_sat | 50 to 200 uA | 90.8 | pass |
+| pswitch | pswitch | slow_cold_bcs | 0.9 | sw2_low | at least 25 uA | 35.01 | pass |
+| pswitch | pswitch | slow_cold_bcs | 0.9 | sw2_reverse | at most 1 nA | 0.516 | pass |
+| pswitch | pswitch | slow_cold_bcs | 1.3 | sw2_sat | 50 to 200 uA | 110 | pass |
+| pswitch | pswitch | slow_cold_bcs | 1.3 | sw2_low | at least 25 uA | 35.01 | pass |
+| pswitch | pswitch | slow_cold_bcs | 1.3 | sw2_reverse | at most 1 nA | 0.5205 | pass |
 | sequencer | sequencer | slow_cold_bcs | 0.9 | sequencer_first_mc | 10 | 10 | pass |
 | sequencer | sequencer | slow_cold_bcs | 0.9 | sequencer_mc | 5 | 5 | pass |
 | sequencer | sequencer | slow_cold_bcs | 0.9 | sequencer_run_order | at most 0 | 0 | pass |
+
+What each bench simulated, from signoff's note on the schematics and the netlists
+it wrote:
+
+| Bench | Schematics | Extracted layout |
+|---|---|---|
+| sequencer | sg13g2_inv_1, sequencer: simulated from the SPICE netlist, with no layout extracted | none |
+| sampler | wstring, sg13g2_inv_1: simulated from the SPICE netlist, with no layout extracted | sampler |
+| pswitch | sg13g2_inv_1, bias, pswitch: simulated from the SPICE netlist, with no layout extracted | none |
+| detector | bias, detector, sg13g2_inv_1: simulated from the SPICE netlist, with no layout extracted | none |
+| wcmp | bias, wcmp, latch, sg13g2_inv_1: simulated from the SPICE netlist, with no layout extracted | none |
+| sampler_leak | wstring, sg13g2_inv_1: simulated from the SPICE netlist, with no layout extracted | sampler |
+| bias_start | bias, detector, wcmp: simulated from the SPICE netlist, with no layout extracted | none |
+
+## Mended cases
+
+These cases missed in an earlier run and were mended in the circuit. They stay
+cases here, so a change that loses them again shows in the next run.
+
+| Row | Figure | Result | Note |
+|---|---|---|---|
+| bias_startup_slow_cold_bcs_1v3 | 0.489 | pass | doc/notes/bias-crossing-start.md |
+| wcmp_tail_slow_cold_bcs_own | 116.5 | pass | doc/notes/wcmp-crossing-tail.md |
 
 ## Misses
 
@@ -119,8 +148,6 @@ These cases missed their row or did not run. signoff's words are quoted.
 
 | Row | Result | signoff |
 |---|---|---|
-| sw2_reverse_fast_hot_low_0v9 | fail | 10.1679 nA (at most 1) at fast_hot_low vdd=0.9; 4 values from 1.0213 to 10.168, 4 outside |
-| sw2_reverse_fast_hot_wcs_0v9 | fail | 10.1679 nA (at most 1) at fast_hot_wcs vdd=0.9; 3 values from 1.021 to 10.168, 3 outside |
-| sw2_reverse_fast_hot_wcs_1v3 | fail | 10.1679 nA (at most 1) at fast_hot_wcs vdd=1.3; 3 values from 0 to 10.168, 2 outside |
-| bias_startup_slow_cold_bcs_1v3 | fail | 0.505892 V (at most 0.5) at slow_cold_bcs vdd=1.3; 4 values from 0.48664 to 0.50589, 2 outside |
-| wcmp_tail_slow_cold_bcs_own | fail | 96.2955 mV (at least 100) at slow_cold_bcs; 2 values from 96.296 to 111.04, 1 outside |
+| sw2_reverse_fast_hot_low_0v9 | fail | 8.48179 nA (at most 1) at fast_hot_low vdd=0.9; 5 values from 2.8767 to 8.4818, 5 outside |
+| sw2_reverse_fast_hot_wcs_0v9 | fail | 8.45684 nA (at most 1) at fast_hot_wcs vdd=0.9; 3 values from 2.304 to 8.4568, 3 outside |
+| sw2_reverse_fast_hot_wcs_1v3 | fail | 8.45684 nA (at most 1) at fast_hot_wcs vdd=1.3; 3 values from 0.32799 to 8.4568, 2 outside |
