@@ -29,9 +29,9 @@ xpu X VDD VDD VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmd X NB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsin XB X VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsip XB X VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* XB is held by 1.5 pF because the injector's gate capacitance lifts it with VDD on a fast
+* XB is held by 2.4 pF because the injector's gate capacitance lifts it with VDD on a fast
 * ramp, and at ss, 0 C every 10 mV taken from the injector's gate drive delays the start.
-xcxb XB VSS cap_cmim w=32u l=32u
+xcxb XB VSS cap_cmim w=40u l=40u
 
 * Once started, the middle node of the injector is pulled to VSS, so the device at NB is reverse
 * biased and its leakage does not reach NB at fast_hot.
