@@ -36,7 +36,7 @@ it is listed in signoff/pending under crossings_ROW.
 
 ## Results
 
-36 of 36 cases ran on commit 992bc1a, each as one ngspice run on one thread with the kit's corner models supplied by signoff, 44 CPU-min in all. 75 of 78 rows were met.
+36 of 36 cases ran on commit a3fa457, each as one ngspice run on one thread with the kit's corner models supplied by signoff, 52 CPU-min in all. 75 of 78 rows were met.
 
 | Block | Bench | Crossing | vdd (V) | Row | Limit | Figure | Result |
 |---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ it is listed in signoff/pending under crossings_ROW.
 | sequencer | sequencer | fast_hot_wcs | 1.3 | sequencer_mc | 5 | 5 | pass |
 | sequencer | sequencer | fast_hot_wcs | 1.3 | sequencer_run_order | at most 0 | 0 | pass |
 | bias | bias_start | slow_cold_bcs | 0.6 | bias_startup | at most 0.5 V | 0.474 | pass |
-| bias | bias_start | slow_cold_bcs | 1.3 | bias_startup | at most 0.5 V | 0.489 | pass |
+| bias | bias_start | slow_cold_bcs | 1.3 | bias_startup | at most 0.5 V | 0.4866 | pass |
 | detector | detector | slow_cold_bcs | 0.9 | detector_rise | 0.56 to 0.64 V | 0.6004 | pass |
 | detector | detector | slow_cold_bcs | 0.9 | detector_hysteresis | at least 40 mV | 84.07 | pass |
 | detector | detector | slow_cold_bcs | 0.9 | detector_fall | at most 0.575 V | 0.5164 | pass |
@@ -139,7 +139,7 @@ cases here, so a change that loses them again shows in the next run.
 
 | Row | Figure | Result | Note |
 |---|---|---|---|
-| bias_startup_slow_cold_bcs_1v3 | 0.489 | pass | doc/notes/bias-crossing-start.md |
+| bias_startup_slow_cold_bcs_1v3 | 0.4866 | pass | doc/notes/bias-crossing-start.md |
 | wcmp_tail_slow_cold_bcs_own | 116.5 | pass | doc/notes/wcmp-crossing-tail.md |
 
 ## Misses
@@ -148,6 +148,6 @@ These cases missed their row or did not run. signoff's words are quoted.
 
 | Row | Result | signoff |
 |---|---|---|
-| sw2_reverse_fast_hot_low_0v9 | fail | 8.48179 nA (at most 1) at fast_hot_low vdd=0.9; 5 values from 2.8767 to 8.4818, 5 outside |
-| sw2_reverse_fast_hot_wcs_0v9 | fail | 8.45684 nA (at most 1) at fast_hot_wcs vdd=0.9; 3 values from 2.304 to 8.4568, 3 outside |
-| sw2_reverse_fast_hot_wcs_1v3 | fail | 8.45684 nA (at most 1) at fast_hot_wcs vdd=1.3; 3 values from 0.32799 to 8.4568, 2 outside |
+| sw2_reverse_fast_hot_low_0v9 | fail | 8.48179 nA (at most 1) at fast_hot_low vdd=0.9; 3 values from 2.8767 to 8.4818, 3 outside |
+| sw2_reverse_fast_hot_wcs_0v9 | fail | 8.45684 nA (at most 1) at fast_hot_wcs vdd=0.9; 4 values from 2.304 to 8.4568, 4 outside |
+| sw2_reverse_fast_hot_wcs_1v3 | fail | 8.45684 nA (at most 1) at fast_hot_wcs vdd=1.3; 4 values from 0.32799 to 8.4568, 3 outside |
