@@ -1,5 +1,7 @@
 """Figures of the whole-circuit runs, from waveforms on a non-uniform time grid."""
 
+import sys
+
 import numpy as np
 
 
@@ -99,3 +101,15 @@ def drift(time, signal, events, start, end):
     residual = values - values.mean() - slope * offset
     error = float(np.sqrt(residual @ residual / (events.size - 2) / (offset @ offset)))
     return slope, error
+
+
+def print_figures(measure, *args):
+    """Print each figure of measure(*args) as name = value; the exit status of the bench."""
+    try:
+        values = measure(*args)
+    except FigureError as error:
+        print(f"no figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in values:
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -8,8 +8,6 @@ import sys
 import time as wallclock
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import figures  # noqa: E402
@@ -171,16 +169,8 @@ def main(argv):
         print("the light never went off", file=sys.stderr)
         return 1
 
-    np.savez_compressed(Path(os.environ["SIGNOFF_DIR"]) / "wave.npz",
-                        names=np.array(result.names), rows=result.rows)
-    try:
-        values = measure(waveform(result.names, result.rows), switch.dark)
-    except figures.FigureError as error:
-        print(f"no figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in values:
-        print(f"{name} = {value:.6g}")
-    return 0
+    restart.save_wave(result)
+    return figures.print_figures(measure, waveform(result.names, result.rows), switch.dark)
 
 
 if __name__ == "__main__":

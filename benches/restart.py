@@ -82,6 +82,32 @@ class Result:
     log: list = field(default_factory=list)
 
 
+def continued(watch, times, rows):
+    """The rows that a watch scans, led by the last row of its previous call, and the row
+    number of that row counted from the watch's last rewind.
+
+    The watch has .columns, .previous (time and row, or None), .base and .rewind(time, row).
+    """
+    times = np.asarray(times, dtype=float)
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != len(watch.columns) or len(times) != len(rows):
+        raise ValueError("rows do not match the watched columns")
+    if watch.previous is None:
+        watch.rewind(times[0], rows[0])
+    all_times = np.concatenate(([watch.previous[0]], times))
+    all_rows = np.vstack((watch.previous[1], rows))
+    watch.previous = (float(times[-1]), rows[-1].copy())
+    base = watch.base
+    watch.base += len(rows)
+    return all_times, all_rows, base
+
+
+def save_wave(result):
+    """The run's kept columns, in $SIGNOFF_DIR/wave.npz for tracing a figure back."""
+    np.savez_compressed(Path(os.environ["SIGNOFF_DIR"]) / "wave.npz",
+                        names=np.array(result.names), rows=result.rows)
+
+
 def spiceinit(folder, debug=True, dumps=False):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"] + (["set ngdebug"] if debug else [])

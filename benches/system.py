@@ -87,17 +87,7 @@ class StateWatch:
 
         rows follow self.columns, and successive calls continue one another.
         """
-        times = np.asarray(times, dtype=float)
-        rows = np.asarray(rows, dtype=float)
-        if rows.ndim != 2 or rows.shape[1] != len(self.columns) or len(times) != len(rows):
-            raise ValueError("rows do not match the watched columns")
-        if self.previous is None:
-            self.rewind(times[0], rows[0])
-        all_times = np.concatenate(([self.previous[0]], times))
-        all_rows = np.vstack((self.previous[1], rows))
-        self.previous = (float(times[-1]), rows[-1].copy())
-        base = self.base
-        self.base += len(rows)
+        all_times, all_rows, base = restart.continued(self, times, rows)
 
         vdd = all_rows[:, 0]
         half = 0.5 * vdd
@@ -342,18 +332,9 @@ def main(argv):
         print(f"the run did not reach its end: {result.ended}", file=sys.stderr)
         return 1
 
-    wave = waveform(result.names, result.rows)
-    np.savez_compressed(Path(os.environ["SIGNOFF_DIR"]) / "wave.npz",
-                        names=np.array(result.names), rows=result.rows)
+    restart.save_wave(result)
     measure = measure_system if bench == "system" else measure_startup
-    try:
-        values = measure(wave, voc)
-    except figures.FigureError as error:
-        print(f"no figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in values:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures.print_figures(measure, waveform(result.names, result.rows), voc)
 
 
 if __name__ == "__main__":
