@@ -68,6 +68,7 @@ class StateWatch:
         self.counter = [self.columns.index(f"v(xdut.xseq.count_{bit})")
                         for bit in range(COUNT_BITS) if f"count_{bit}" in self.flops]
         self.settled = None
+        self.resolving = False
 
     def rewind(self, time, values):
         """Start again from an accepted row, which is row 0 of the next rows scanned."""
@@ -76,6 +77,12 @@ class StateWatch:
         self.base = 0
         self.pending = []
         self.settled = None
+        self.resolving = bool(self.between_rails(self.previous[1][None, :])[0])
+
+    def between_rails(self, rows):
+        vdd = rows[:, 0]
+        fraction = rows[:, 4] / np.maximum(vdd, 1e-9)
+        return (vdd > self.LOGIC_FLOOR) & (fraction > 0.2) & (fraction < 0.8)
 
     def near_edge(self, times):
         position = np.searchsorted(self.clock_edges, times, side="right") - 1
@@ -113,6 +120,17 @@ class StateWatch:
         # solve lands on the far side of the comparator's own snap; it must then follow.
         q_rise = high[1:, 4] & ~high[:-1, 4] & both_live
         q_fall = ~high[1:, 4] & high[:-1, 4] & both_live
+        middle = self.between_rails(all_rows)
+
+        # A run restarted from a row with the latch between the rails (a NaN in the middle of
+        # its snap) leaves the side to the operating point, so that first settling is not
+        # judged; without this the same restart is rejected again and again.
+        if self.resolving:
+            at_rail = np.flatnonzero(~middle[1:])
+            settled_from = at_rail[0] if at_rail.size else len(q_rise)
+            q_rise[:settled_from + 1] = False
+            q_fall[:settled_from + 1] = False
+            self.resolving = not at_rail.size
         for index in np.flatnonzero(q_rise | q_fall):
             cause = 2 if q_rise[index] else 3
             self.pending.append((all_times[index + 1], base + index, cause))
@@ -126,8 +144,6 @@ class StateWatch:
                 self.pending.remove((when, row, cause))
         broken.append(np.array(latch, dtype=int))
 
-        fraction = all_rows[:, 4] / np.maximum(vdd, 1e-9)
-        middle = live & (fraction > 0.2) & (fraction < 0.8)
         stuck = []
         for index in range(1, len(all_times)):
             if not middle[index]:
@@ -149,7 +165,6 @@ class StateWatch:
             return None
         first, self.reason = min(found)
         return base + first
-
 
     def count_steps(self, times, high, live, base):
         """Rows (from base) just after an edge across which the counter did not step by one."""

@@ -410,6 +410,31 @@ class Watch(unittest.TestCase):
         rows[3:, 4] = 0.75
         self.assertIsNone(self.watch.scan(times, rows))
 
+    def test_restart_between_rails(self):
+        times = np.array([0.0, 2e-9, 1e-6, 2e-6, 30e-6])
+        rows = np.tile([0.75, 0.75, 0.0, 0.0, 0.0, 0.75, 0.0], (len(times), 1))
+        rows[0, 4] = 0.4
+        rows[2:, 2] = 0.75
+        rows[2:, 4] = 0.75
+        self.watch.rewind(times[0], rows[0])
+        self.assertIsNone(self.watch.scan(times, rows))
+
+    def test_restart_between_rails_judged_once_settled(self):
+        times = np.array([0.0, 2e-9, 1e-6, 2e-6, 300e-6])
+        rows = np.tile([0.75, 0.75, 0.0, 0.0, 0.0, 0.75, 0.0], (len(times), 1))
+        rows[0, 4] = 0.4
+        rows[3:, 4] = 0.75
+        self.watch.rewind(times[0], rows[0])
+        self.assertEqual(self.watch.scan(times, rows), 3)
+        self.assertEqual(self.watch.reason, "latch")
+
+    def test_restart_at_rail_judged(self):
+        times = np.array([0.0, 2e-9, 300e-6])
+        rows = np.tile([0.75, 0.75, 0.0, 0.0, 0.75, 0.75, 0.0], (len(times), 1))
+        rows[1:, 4] = 0.0
+        self.watch.rewind(times[0], rows[0])
+        self.assertEqual(self.watch.scan(times, rows), 1)
+
     def test_continues_across_calls(self):
         self.rows[4:, 6] = 0.75
         self.assertIsNone(self.watch.scan(self.times[:4], self.rows[:4]))
