@@ -36,8 +36,8 @@ this commit.
      - slow_cold, V_OC 0.9 V: S2 with minimum-width long devices takes 22 to 190 ms to share
      - serious
      - S2 is sized to conduct (5/0.5 um or more)
-     - sampler bench figure share_settle_us (row share_settle): 593 us at slow_cold, V_OC
-       0.9 V, with S2 at 10/0.5 um
+     - sampler bench figure share_settle_us (row share_settle): 492 us at slow_cold, V_OC
+       0.9 V, with S2 at 10/0.5 um, on the real load (CI run of commit 4c3d5f3)
    * - R4
      - fast_hot, V_OC 1.3 V, dark start: the first sample after the detector's release came
        from a cell 2.6 to 7% low
@@ -70,8 +70,8 @@ this commit.
      - the V_M,ref budget's arithmetic for the cell load and the capacitor mismatch was off
      - minor
      - budget corrected
-     - sampler bench at fast_hot, V_OC 1.3 V, from the bottom of an undershoot with a 250 nA
-       load: -0.640 %, of which -0.38 % is cell settling and -0.42 % the load
+     - sampler bench on the real controller at fast_hot, V_OC 1.3 V: -0.497 %, with 195 nA of
+       real load on the open cell (CI run of commit 4c3d5f3)
    * - R9
      - the hold-leakage bound ignored the undershoot and cap_bcs
      - minor
@@ -94,7 +94,7 @@ this commit.
      - SW2 conducts only while VCELL is above VSTO, by a nanoampere comparison that overrides Q
      - pswitch bench figure reverse_na (row sw2_reverse): met at tt and slow_cold, 8.48 nA at
        fast_hot (open, see D4); the whole-circuit lights-off bench (row lights_off) gives
-       0.671 nA at tt, 0.317 nA at slow_cold and 6.94 nA at fast_hot, the dump into the storage
+       0.666 nA at tt, 0.318 nA at slow_cold and 6.91 nA at fast_hot (CI run of commit 4c3d5f3), the dump into the storage
        ending as the reverse comparator takes SW2 off (doc/notes/system-lights-off.md, listed)
    * - D1
      - SW2's limit follows the bias current, but the power switch bench feeds ISW from an
@@ -145,7 +145,8 @@ this commit.
        ``signoff sim signoff/magvoc.toml pswitch --corner fast_hot`` gives sw2_reverse
        8.48 nA at fast_hot against 1 nA (0.74 nA at tt, 0.32 nA at slow_cold), listed; with
        the light going off as MC starts (V_OC 1.3 V, VSTO 0.6 V) the whole circuit gives
-       lights_off 0.671 nA at tt, 0.317 nA at slow_cold and 6.94 nA at fast_hot against 1 nA
+       lights_off 0.666 nA at tt, 0.318 nA at slow_cold and 6.91 nA at fast_hot against 1 nA
+       in the CI run of commit 4c3d5f3
        (``signoff sim signoff/magvoc.toml lights_off --corner X --at vdd=1.3 --at vsto=0.6``,
        doc/notes/system-lights-off.md), listed
    * - D5
@@ -157,14 +158,16 @@ this commit.
        latch) and a flat netlist that makes a restart about three times cheaper
        (doc/notes/system-run-cost.md, system-count-skip-1v3.md, system-newton-wrong-state.md);
        the DIV8 synchroniser lost its reset (doc/notes/sequencer-div8-release.md)
-     - CI run of commit 7691a7d: all eight whole-circuit runs end with figures and every
-       whole-circuit row is met at every point (mean cell voltage -0.511 to +0.772 %,
-       function_tt +0.461 %); each run costs 38.8 to 50.5 CPU-min against 20 (run_cost, listed
-       after three recorded attempts); VH's drift over each hold is now fitted at the releases of
+     - CI run of commit 4c3d5f3: six of the eight whole-circuit runs end with figures, every
+       whole-circuit row met where they do (mean cell voltage -0.552 to +0.752 %, function_tt
+       +0.442 %, startup 0.809 periods); two stopped on a restart that the logic watch kept
+       rejecting, mended in commit 4334e4a and run again with ``signoff sim`` (
+       doc/notes/system-latch-restart.md); each run costs 36.2 to 48.3 CPU-min against 20
+       (run_cost, listed after three recorded attempts); VH's drift over each hold is now fitted at the releases of
        CMP_H, because VH follows the cell by 0.4 to 0.65% and the earlier endpoints were 110 to
-       350 mV of cell apart; refitted on those waveforms it is -10 to -18 fA at tt and
-       slow_cold, against under 1.1 fA from sampler_leak, and -5.1 to +2.4 fA at fast_hot,
-       inside sampler_leak's range over the window (doc/notes/system-vh-drift.md; the tt and
+       350 mV of cell apart; in the CI run of commit 4c3d5f3 it is -9.1 to -16.0 fA at
+       tt and slow_cold, against under 1.1 fA from sampler_leak, and -4.3 to -3.9 fA at
+       fast_hot, V_OC 1.3 V, inside sampler_leak's range over the window (doc/notes/system-vh-drift.md; the tt and
        slow_cold disagreement is listed as review_d5_droop)
    * - D6
      - mismatch samples that stop were dropped from the rows' evidence
@@ -174,21 +177,20 @@ this commit.
        detector's estimated wire loads (10 fF on the tap, 5 fF on OUT1, Y and VDB) and steps
        of up to 10 us (doc/notes/detector-trip-timestep.md): rise 0.584 to 0.614 V,
        hysteresis 80.0 mV or more, fall 0.529 V at most, no glitches (rows met);
-       ``signoff sim signoff/magvoc.toml sampler`` runs all 60 samples of vmref_mismatch
-       through at tt with abstol 1e-14 and chgtol 1e-18 in the deck (sample 23 at V_OC 1.3 V
-       had stopped as P2 rose), worst -0.638 % at V_OC 1.3 V on the schematic; in the CI run
-       of commit 7691a7d, on the extracted sampler, all 90 detector runs and all 60 sampler runs
-       ended, with vmref_mismatch -0.693 % at worst (rows met)
+       in the CI run of commit 4c3d5f3 all 90 detector runs and all 60 runs of the real-load
+       sampler bench (extracted sampler) ended, with vmref_mismatch -0.380 % at worst (rows
+       met)
    * - D7
      - share_settle_ms read 0.0037 at fast_hot and was taken for a figure without its prefix
      - minor
      - the sampler bench prints share_settle_us, listed in the bench's as_printed because the
        share settles in under 1 us at fast_hot, V_OC 1.3 V
-     - row share_settle: 605 us at slow_cold, V_OC 0.9 V, 0.7 us at fast_hot (CI run of commit
-       7691a7d, extracted sampler)
+     - row share_settle: 492 us at slow_cold, V_OC 0.9 V, 0.67 us at fast_hot (CI run of commit
+       4c3d5f3, extracted sampler, real load)
    * - D8
      - the README's CI time was not what a clean clone takes
      - minor
      - the README gives the time of a clean-clone run of .ci/run with an empty HOME
-     - README, Running it: 60 minutes of wall time and 423 CPU-minutes for a clean clone of
-       commit 7691a7d
+     - README, Running it: 72 minutes of wall time for a clean clone of commit 4c3d5f3, which
+       ended SIGNOFF FAIL on two whole-circuit runs (doc/notes/system-latch-restart.md); the
+       final commit has not had a clean-clone run

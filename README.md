@@ -26,53 +26,55 @@ held node sees almost no voltage and the 40 pF hold loses femtoamperes.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 7691a7d (`bash .ci/run` with an
-empty HOME; reports in build/signoff/magvoc/report.json and build/signoff/sampler/report.json),
-except the V_M,ref and share-settling rows. Those come from the sampler bench on the real
-controller (benches/sampler_load.py), run with `signoff sim` at commit b202d33 at the three
-corners and with the 60 mismatch samples at tt, and not yet from a CI run
-(doc/notes/sampler-real-load.md).
+Every figure below comes from the clean-clone CI run of commit 4c3d5f3 (`bash .ci/run` with an
+empty HOME; reports in build/signoff/magvoc/report.json and build/signoff/sampler/report.json).
+In that run two of the eight whole-circuit runs (fast_hot at V_OC 0.9 V, slow_cold at 1.3 V)
+stopped on a restart that the logic watch kept rejecting, so magvoc ended SIGNOFF FAIL on seven
+whole-circuit rows at those two points (doc/notes/system-latch-restart.md). Commit 4334e4a mends
+the watch, and the two points come from `signoff sim signoff/magvoc.toml system` runs of that
+commit, as marked. The V_M,ref rows come from the sampler bench on the real controller
+(benches/sampler_load.py, doc/notes/sampler-real-load.md).
 The sampler is simulated from its drawn and extracted layout in every bench, the whole circuit
 included; every other block is simulated from its schematic with estimated wire loads. There is
 no model yet. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Mean cell voltage, typical (function_tt) | within 3% of 0.7 V_OC | +0.461 % | tt, V_OC 1.1 V | met |
-| Mean cell voltage (mean_cell_voltage) | within 3% | +0.772 % (six points, -0.511 to +0.772 %) | slow_cold, V_OC 0.9 V | met |
-| Mean cell voltage, slow (function_slow_0v9) | within 3% | +0.772 % | slow_cold, V_OC 0.9 V | met |
-| Mean cell voltage, fast (function_fast_1v3) | within 3% | -0.511 % | fast_hot, V_OC 1.3 V | met |
-| Controller current (controller_current) | 200 nA or less | 83.6 nA | tt, V_OC 1.3 V | met |
-| Start-up from a dark cell (startup) | 2 periods or less | 0.934 | slow_cold, V_OC 0.9 V | met |
+| Mean cell voltage, typical (function_tt) | within 3% of 0.7 V_OC | +0.442 % | tt, V_OC 1.1 V | met |
+| Mean cell voltage (mean_cell_voltage) | within 3% | +0.752 % (the four CI points with figures, -0.552 to +0.752 %) | slow_cold, V_OC 0.9 V | met |
+| Mean cell voltage, slow (function_slow_0v9) | within 3% | +0.752 % | slow_cold, V_OC 0.9 V | met |
+| Mean cell voltage, fast (function_fast_1v3) | within 3% | -0.552 % | fast_hot, V_OC 1.3 V | met |
+| Controller current (controller_current) | 200 nA or less | 81.2 nA | tt, V_OC 1.3 V | met |
+| Start-up from a dark cell (startup) | 2 periods or less | 0.809 | slow_cold, V_OC 0.9 V | met |
 | V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.497 % | fast_hot, V_OC 1.3 V | met, extracted, real load |
 | V_M,ref with mismatch (vmref_mismatch) | within 1% | -0.380 %, 60 of 60 runs | tt, V_OC 1.3 V | met, extracted, real load |
 | Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA | fast_hot, V_OC 1.3 V | met, extracted |
 | Detector trips (detector_rise, detector_fall) | 0.60 V +/- 40 mV, 0.575 V or less | 0.584 to 0.614 V, 0.529 V, 90 of 90 runs | all corners | met |
 | Detector hysteresis, glitches | 40 mV or more, none | 80.0 mV, none | all corners, 30 samples | met |
-| Bias start-up (bias_startup) | 0.50 V or less | 0.487 V | slow_cold | met |
+| Bias start-up (bias_startup) | 0.50 V or less | 0.470 V | slow_cold | met |
 | Fall after MC (fall_after_mc, ours) | 10 ms or less | 6.24 ms | slow_cold, V_OC 1.3 V | met |
 | First held value (first_sample, ours) | within 1% | -0.588 % | fast_hot, V_OC 1.3 V | met |
 | Tracking floor (tracking_floor, ours) | 0.58 V or more | 0.616 V | fast_hot, V_OC 0.9 V | met |
 | Sample period, gap, detector drops (ours) | 320 ms, 10 us, none | 320 ms, under 1 ns, none | all corners | met |
-| Run cost (run_cost, ours) | 20 CPU-min or less | 38.8 to 50.5 CPU-min | all corners | missed |
-| Share settling (share_settle, ours) | 1000 us or less | 493 us | slow_cold, V_OC 0.9 V | met, extracted, real load |
+| Run cost (run_cost, ours) | 20 CPU-min or less | 36.2 to 48.3 CPU-min | all corners | missed |
+| Share settling (share_settle, ours) | 1000 us or less | 492 us | slow_cold, V_OC 0.9 V | met, extracted, real load |
 | SW2 limit at 0.3 V (sw2_sat, ours) | 50 to 200 uA | 57.0 to 179.6 uA | all corners, ISW from the bias | met |
 | SW2 at 20 mV (sw2_low, ours) | 25 uA or more | 35.0 uA | slow_cold | met |
 | Storage into a dark cell (sw2_reverse, ours) | 1 nA or less | 8.48 nA | fast_hot | missed after three attempts |
-| Storage into the controller, light off as MC starts (lights_off, ours) | 1 nA or less | 6.94 nA (0.671 at tt) | fast_hot, V_OC 1.3 V, VSTO 0.6 V | missed, same cause as sw2_reverse |
-| CMP_L tail and boosted delay (wcmp_tail, wcmp_delay, ours) | 100 mV or more, -25 to 50 us | 108 mV, -0.23 to 7.7 us | all corners | met |
-| Block currents at tt (ours) | 10, 25, 30 nA | bias 5.5, detector 22.8, comparators 14.9 nA | tt | met |
+| Storage into the controller, light off as MC starts (lights_off, ours) | 1 nA or less | 6.91 nA (0.666 at tt) | fast_hot, V_OC 1.3 V, VSTO 0.6 V | missed, same cause as sw2_reverse |
+| CMP_L tail and boosted delay (wcmp_tail, wcmp_delay, ours) | 100 mV or more, -25 to 50 us | 128.6 mV, 1.7 to 17.5 us | all corners | met |
+| Block currents at tt (ours) | 10, 25, 30 nA | bias 5.5, detector 22.8, comparators 12.8 nA | tt | met |
 | Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks, RUN never before P2 | 10, 5 and 0 | all corners | met |
 
-In the whole circuit the two comparators draw 11.7 to 17.3 nA over a period at tt and slow_cold
-(39.7 nA at fast_hot, V_OC 1.3 V), and the controller 45 to 84 nA at tt and slow_cold (424 nA at
-fast_hot, V_OC 1.3 V, where the limit does not apply). VH follows the cell by 0.4 to 0.65% through the comparator inputs, so its drift over
-a hold is read at the releases of CMP_H, where the cell is at the same point of the window each
-time. Refitted on the CI waveforms of commit 7691a7d it is -10 to -18 fA at tt and slow_cold
-(0.05 to 0.09 mV a hold) and -5.1 to +2.4 fA at fast_hot. The fast_hot figure lies inside
-sampler_leak's range over the window, but at tt and slow_cold sampler_leak finds under 1.1 fA,
-and the cause of the difference is still open (review_d5_droop in signoff/pending,
-doc/notes/system-vh-drift.md).
+In the whole circuit the two comparators draw 9.0 to 14.7 nA over a period at tt and slow_cold
+(37.4 nA at fast_hot, V_OC 1.3 V), and the controller 42.6 to 81.2 nA at tt and slow_cold
+(421 nA at fast_hot, V_OC 1.3 V, where the limit does not apply). VH follows the cell by 0.4 to
+0.65% through the comparator inputs, so its drift over a hold is read at the releases of CMP_H,
+where the cell is at the same point of the window each time. It is -9.1 to -16.0 fA at tt and
+slow_cold (about 0.05 to 0.08 mV a hold) and -4.3 to -3.9 fA at fast_hot, V_OC 1.3 V. The
+fast_hot figure lies inside sampler_leak's range over the window, but at tt and slow_cold
+sampler_leak finds under 1.1 fA, and the cause of the difference is still open
+(review_d5_droop in signoff/pending, doc/notes/system-vh-drift.md).
 The stretch row of 98% tracking efficiency cannot be met with the bench's cell (its maximum
 power point is at 0.756 V_OC) and waits for the model.
 
@@ -143,8 +145,11 @@ make              # the whole circuit at tt, printing its figures
 make crossings    # block benches at the corner crossings, outside CI (doc/crossings.md)
 ```
 
-A clean clone of commit 7691a7d with an empty HOME (`bash .ci/run` with CI=true) took 60
-minutes of wall time and 423 CPU-minutes on 8 cores, and ended with SIGNOFF OPEN for magvoc
-(every failure on the pending list) and SIGNOFF PASS for the drawn sampler. Most of it is the
-eight whole-circuit runs, 39 to 50 CPU-min each on one thread. `make crossings` runs the block
+A clean clone of commit 4c3d5f3 with an empty HOME (`bash .ci/run` with CI=true) took 72
+minutes of wall time on 8 cores. It ended with SIGNOFF PASS for the drawn sampler and SIGNOFF
+FAIL for magvoc, because two whole-circuit runs stopped on a restart that the logic watch kept
+rejecting (doc/notes/system-latch-restart.md); every other failure was on the pending list.
+Commit 4334e4a mends the watch, and a clean-clone run of it has not been made yet. Most of the
+time is the whole-circuit runs, 36 to 48 CPU-min each on one thread, and the 66 runs of the
+real-load sampler bench, 1.5 to 2.4 CPU-min each (101 CPU-min in all). `make crossings` runs the block
 benches at the crossings of the operating ranges outside CI (doc/crossings.md).
