@@ -161,7 +161,9 @@ this commit.
      - CI run of commit 4c3d5f3: six of the eight whole-circuit runs end with figures, every
        whole-circuit row met where they do (mean cell voltage -0.552 to +0.752 %, function_tt
        +0.442 %, startup 0.809 periods); two stopped on a restart that the logic watch kept
-       rejecting, mended in commit 4334e4a and run again with ``signoff sim`` (
+       rejecting, mended in commit 4334e4a and run again with ``signoff sim``, where every
+       whole-circuit row is met (mean cell voltage -0.186 % at fast_hot, V_OC 0.9 V, and
+       +0.727 % at slow_cold, V_OC 1.3 V; 
        doc/notes/system-latch-restart.md); each run costs 36.2 to 48.3 CPU-min against 20
        (run_cost, listed after three recorded attempts); VH's drift over each hold is now fitted at the releases of
        CMP_H, because VH follows the cell by 0.4 to 0.65% and the earlier endpoints were 110 to

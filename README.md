@@ -41,7 +41,7 @@ no model yet. Rows that are not met stand in signoff/pending with their reasons.
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | Mean cell voltage, typical (function_tt) | within 3% of 0.7 V_OC | +0.442 % | tt, V_OC 1.1 V | met |
-| Mean cell voltage (mean_cell_voltage) | within 3% | +0.752 % (the four CI points with figures, -0.552 to +0.752 %) | slow_cold, V_OC 0.9 V | met |
+| Mean cell voltage (mean_cell_voltage) | within 3% | +0.752 % (six points, -0.552 to +0.752 %; fast_hot 0.9 V -0.186 % and slow_cold 1.3 V +0.727 % from commit 4334e4a) | slow_cold, V_OC 0.9 V | met |
 | Mean cell voltage, slow (function_slow_0v9) | within 3% | +0.752 % | slow_cold, V_OC 0.9 V | met |
 | Mean cell voltage, fast (function_fast_1v3) | within 3% | -0.552 % | fast_hot, V_OC 1.3 V | met |
 | Controller current (controller_current) | 200 nA or less | 81.2 nA | tt, V_OC 1.3 V | met |
@@ -52,9 +52,9 @@ no model yet. Rows that are not met stand in signoff/pending with their reasons.
 | Detector trips (detector_rise, detector_fall) | 0.60 V +/- 40 mV, 0.575 V or less | 0.584 to 0.614 V, 0.529 V, 90 of 90 runs | all corners | met |
 | Detector hysteresis, glitches | 40 mV or more, none | 80.0 mV, none | all corners, 30 samples | met |
 | Bias start-up (bias_startup) | 0.50 V or less | 0.470 V | slow_cold | met |
-| Fall after MC (fall_after_mc, ours) | 10 ms or less | 6.24 ms | slow_cold, V_OC 1.3 V | met |
+| Fall after MC (fall_after_mc, ours) | 10 ms or less | 6.24 ms | slow_cold, V_OC 1.3 V (commit 4334e4a) | met |
 | First held value (first_sample, ours) | within 1% | -0.588 % | fast_hot, V_OC 1.3 V | met |
-| Tracking floor (tracking_floor, ours) | 0.58 V or more | 0.616 V | fast_hot, V_OC 0.9 V | met |
+| Tracking floor (tracking_floor, ours) | 0.58 V or more | 0.616 V | fast_hot, V_OC 0.9 V (commit 4334e4a) | met |
 | Sample period, gap, detector drops (ours) | 320 ms, 10 us, none | 320 ms, under 1 ns, none | all corners | met |
 | Run cost (run_cost, ours) | 20 CPU-min or less | 36.2 to 48.3 CPU-min | all corners | missed |
 | Share settling (share_settle, ours) | 1000 us or less | 492 us | slow_cold, V_OC 0.9 V | met, extracted, real load |

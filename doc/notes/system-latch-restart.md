@@ -27,4 +27,7 @@ settling to a rail unjudged, because the operating point picks the side and no c
 caused it. From that rail on, every change needs its SETQ or CLRQ as before, and a latch that
 stays between the rails is still caught after 5 us (tests in tests/test_figures.py, Watch).
 Restarted from the two stuck rows, both runs went on past the point (20 ms each). The two points
-were then run whole with `signoff sim` on commit 4334e4a; their figures are in the README.
+were then run whole with `signoff sim` on commit 4334e4a, and every whole-circuit row is met
+there: mean cell voltage -0.186 % at fast_hot, V_OC 0.9 V (41.3 CPU-min) and +0.727 % at
+slow_cold, V_OC 1.3 V (36.9 CPU-min), fall after MC 1.65 and 6.24 ms, tracking floor 0.616 and
+0.893 V, no VD falls.
