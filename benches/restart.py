@@ -102,6 +102,22 @@ def continued(watch, times, rows):
     return all_times, all_rows, base
 
 
+def stuck_between_rails(watch, times, middle, base, limit):
+    """Row (counted from the watch's last rewind) where a node began to sit between the rails
+    for longer than limit, or None; watch.mid_since carries such a stretch across calls."""
+    for index in range(1, len(times)):
+        if not middle[index]:
+            watch.mid_since = None
+            continue
+        if watch.mid_since is None:
+            watch.mid_since = (times[index], base + index - 1)
+        elif times[index] - watch.mid_since[0] > limit:
+            row = watch.mid_since[1]
+            watch.mid_since = None
+            return row
+    return None
+
+
 def save_wave(result):
     """The run's kept columns, in $SIGNOFF_DIR/wave.npz for tracing a figure back."""
     np.savez_compressed(Path(os.environ["SIGNOFF_DIR"]) / "wave.npz",

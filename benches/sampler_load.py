@@ -140,16 +140,10 @@ class LatchWatch:
         vdd = all_rows[:, 0]
         fraction = all_rows[:, 1] / np.maximum(vdd, 1e-9)
         middle = (vdd > self.LOGIC_FLOOR) & (fraction > 0.2) & (fraction < 0.8)
-        for index in range(1, len(all_times)):
-            if not middle[index]:
-                self.mid_since = None
-                continue
-            if self.mid_since is None:
-                self.mid_since = (all_times[index], base + index - 1)
-            elif all_times[index] - self.mid_since[0] > self.MIDRAIL:
-                self.reason = "latch between rails"
-                return self.mid_since[1]
-        return None
+        stuck = restart.stuck_between_rails(self, all_times, middle, base, self.MIDRAIL)
+        if stuck is not None:
+            self.reason = "latch between rails"
+        return stuck
 
 
 def settled_after(time, error, start):

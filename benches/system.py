@@ -144,18 +144,8 @@ class StateWatch:
                 self.pending.remove((when, row, cause))
         broken.append(np.array(latch, dtype=int))
 
-        stuck = []
-        for index in range(1, len(all_times)):
-            if not middle[index]:
-                self.mid_since = None
-                continue
-            if self.mid_since is None:
-                self.mid_since = (all_times[index], base + index - 1)
-            elif all_times[index] - self.mid_since[0] > self.MIDRAIL:
-                stuck.append(self.mid_since[1] - base)
-                self.mid_since = None
-                break
-        broken.append(np.array(stuck, dtype=int))
+        stuck = restart.stuck_between_rails(self, all_times, middle, base, self.MIDRAIL)
+        broken.append(np.array([] if stuck is None else [stuck - base], dtype=int))
 
         broken.append(np.array(self.count_steps(all_times, high, live, base), dtype=int))
 
