@@ -60,6 +60,7 @@ class Parameters:
                 values = np.asarray(value, dtype=float)
                 if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
                     raise ParameterError(f"{item.name}: needs two or more finite values")
+                setattr(self, item.name, tuple(float(value) for value in values))
                 continue
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ParameterError(f"{item.name}: not a finite number ({value!r})")
