@@ -8,14 +8,23 @@ RTL_DIR := build/rtl
 CONFIG := signoff/magvoc.toml
 CROSSINGS_JOBS ?= 8
 
-.PHONY: all setup rtl layout layout-png test signoff crossings clean
+# Every script runs in a virtual environment of its own, because a system python3 (Debian's)
+# refuses pip installs into itself
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+
+.PHONY: all setup rtl layout layout-png test signoff crossings plots clean
 
 # whole circuit at tt, V_OC 1.1 V, printing its figures
 all: setup rtl
 	signoff sim $(CONFIG) system --corner tt --at vdd=1.1 -j 1
 
-setup:
-	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: $(RTL_DIR)/sequencer.spice
 
@@ -24,8 +33,8 @@ $(RTL_DIR)/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
 	mkdir -p $(RTL_DIR)
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT_DIR=$(RTL_DIR) yosys -q -l $(RTL_DIR)/synth.log -c scripts/synth.tcl
 
-$(RTL_DIR)/sequencer.spice: $(RTL_DIR)/sequencer.v scripts/netlist.py
-	python3 scripts/netlist.py $< $(CELL_SPICE) $@ --top sequencer
+$(RTL_DIR)/sequencer.spice: $(RTL_DIR)/sequencer.v scripts/netlist.py | $(VENV)/installed
+	$(PYTHON) scripts/netlist.py $< $(CELL_SPICE) $@ --top sequencer
 
 # sampler layout from the kit's PCells; the picture in doc/ is committed
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -40,14 +49,19 @@ layout-png: layout/sampler.py
 	klayout -zz -r layout/sampler.py -rd out=build/layout/sampler.gds -rd png=doc/sampler_layout.png
 
 test: setup
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
 	signoff run $(CONFIG)
 
+# the datasheet's curves from the last whole signoff run; RUN names that run in each picture
+RUN ?= the last signoff run
+plots: setup
+	$(PYTHON) scripts/plots.py --runs build/signoff/magvoc/spec --label "$(RUN)"
+
 # block benches at the corner crossings, outside CI; writes doc/crossings.md
-crossings: rtl
-	python3 scripts/crossings.py --jobs $(CROSSINGS_JOBS)
+crossings: rtl setup
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build
