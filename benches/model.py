@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import figures  # noqa: E402
 import magvoc_model as magvoc  # noqa: E402
 import restart  # noqa: E402
 
@@ -55,13 +56,11 @@ def one(found, name, deck):
     return found[name][0][0]
 
 
-def simulate(folder, name, body, params, top=False):
+def simulate(folder, name, body, params):
     """Runs one block deck with the corner's header and netlist, and returns its figures."""
     lines = [f"* model block {name}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
-    if top:
-        lines.append(f".include {restart.top_level(folder)}")
     lines += [f".param {key} = {float(value)!r}" for key, value in params.items()]
     lines += [line for line in body.splitlines()[1:] if not line.lower().startswith(".include")]
     lines.append(".end")
@@ -75,11 +74,33 @@ def simulate(folder, name, body, params, top=False):
     return parse_figures(done.stdout)
 
 
+def controller_load(folder, voc, vsto):
+    """The whole controller's draw from the cell node at V_OC and at 0.7 V_OC, clock held.
+
+    Its operating point does not converge under PSP 103, so this runs in restarted segments
+    from zero, the cell capacitor charged, as the whole-circuit benches do.
+    """
+    held = magvoc.SHARE_RATIO * voc
+    settings = restart.Settings(
+        tstop=10e-3,
+        options="method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18",
+        rescue_options="method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-18",
+        fixture="benches/model/load_fixture.spice",
+        fixture_cells="benches/model/load_cells.spice",
+        params={"vsto": vsto},
+        driven=frozenset({"v(source)", "v(vstore)", "v(vrefsource)", "v(phase)"}),
+        initial_ic={"v(cell)": voc, "v(vsto)": vsto, "v(xdut.vh)": held,
+                    "v(xdut.xsampler.plate3)": held},
+    )
+    result = restart.run(folder / "load", settings, ["i(vload)"])
+    if result.ended != "end":
+        raise SimulationError(f"load: the run did not reach its end: {result.ended}")
+    time, current = result.rows[:, 0], result.rows[:, 1]
+    return (figures.mean(time, current, 4e-3, 6e-3), figures.mean(time, current, 8.5e-3, 10e-3))
+
+
 def block_parameters(folder, voc, vsto, temp_c, cap):
-    deck = (DECKS / "load.spice").read_text()
-    found = simulate(folder, "load", deck, {"voc": voc, "vsto": vsto}, top=True)
-    load_open = one(found, "load_open_na", "load") * 1e-9
-    load_track = one(found, "load_track_na", "load") * 1e-9
+    load_open, load_track = controller_load(folder, voc, vsto)
 
     found = simulate(folder, "sampler", (DECKS / "sampler.spice").read_text(), {"voc": voc})
     tap985 = one(found, "tap985", "sampler")
@@ -147,7 +168,8 @@ def main(argv):
 
     try:
         parameters, extra = block_parameters(folder, voc, vsto, temp_c, cap)
-    except (SimulationError, magvoc.ParameterError, OSError) as error:
+    except (SimulationError, magvoc.ParameterError, figures.FigureError, RuntimeError,
+            OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     (folder / "parameters.json").write_text(json.dumps(parameters.__dict__, indent=1))
