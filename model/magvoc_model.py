@@ -13,7 +13,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.optimize import minimize_scalar
+from scipy.optimize import brentq, minimize_scalar
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -229,3 +229,13 @@ def tracking_efficiency_pct(model, periods=2, period_clocks=128):
     power = volts * model.cell_current(volts)
     mean = time_mean(time, power, np.ones_like(time), start, min(end, time[-1]))
     return 100 * mean / model.mpp_power()
+
+
+def slope_for_mpp(ratio):
+    """The cell slope V_OC / (n V_T) that puts the maximum power point at ratio V_OC."""
+    def condition(slope):
+        # d(v I) / dv = 0 with v = ratio V_OC, in units of I_sc
+        x = slope * ratio
+        saturation = 1 / math.expm1(slope)
+        return 1 - saturation * math.expm1(x) - saturation * x * math.exp(x)
+    return brentq(condition, 1.0, 40.0)

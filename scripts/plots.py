@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import matplotlib
@@ -179,19 +180,61 @@ def detector(spec, out, label):
     save(fig, out / "detector.png", label)
 
 
+def model_parameters(run):
+    path = run / "model" / "parameters.json"
+    if not path.exists():
+        raise RunError(f"{path} is missing")
+    return magvoc.Parameters.load(path)
+
+
 def efficiency(spec, out, label):
+    """The bench's figures for the bench cell, and the model rerun on each run's parameters
+    with a softer cell whose maximum power point sits at 0.70 V_OC."""
     values = figure_values(spec, "model", "track_eff_pct")
+    softer = magvoc.slope_for_mpp(magvoc.TARGET_RATIO)
     fig, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         chosen = sorted((vdd, value) for c, vdd, _, value in values if c == corner)
         if chosen:
             axis.plot(*zip(*chosen), marker="o", ms=3, color=COLOURS[corner], label=corner)
+        soft = []
+        for c, vdd, sample, run in points(spec, "model"):
+            if c == corner and sample is None:
+                parameters = replace(model_parameters(run), slope=softer)
+                soft.append((vdd, magvoc.tracking_efficiency_pct(magvoc.Model(parameters))))
+        if soft:
+            axis.plot(*zip(*sorted(soft)), marker="s", ms=3, ls="--", color=COLOURS[corner],
+                      label=f"{corner}, MPP at 0.70 V_OC")
     axis.axhline(98, color="0.3", lw=0.6, ls="--")
     axis.set_xlabel("V_OC (V)")
     axis.set_ylabel("tracking efficiency (%)")
     axis.set_title("Tracking efficiency, 128-clock periods, model", fontsize=9)
     axis.legend(fontsize=7)
     save(fig, out / "tracking_efficiency.png", label)
+
+
+def photocurrent(spec, out, label):
+    """The model at tt, V_OC 1.1 V, with less light: where five open-load clocks stop being
+    enough for the cell to settle."""
+    base = model_parameters(spec / "model" / "tt_vdd_1.1")
+    currents = np.array([10, 7, 5, 4, 3, 2.5, 2, 1.5, 1.2, 1.0]) * 1e-6
+    errors, samples = [], []
+    for isc in currents:
+        error, held = magvoc.cell_error_pct(magvoc.Model(replace(base, isc=float(isc))))
+        errors.append(error)
+        samples.append(100 * (held[-1][1] / (magvoc.SHARE_RATIO * base.voc) - 1))
+    fig, axis = plt.subplots(figsize=SIZE)
+    axis.plot(1e6 * currents, errors, marker="o", ms=3, label="mean cell voltage")
+    axis.plot(1e6 * currents, samples, marker="s", ms=3, label="last held V_M,ref")
+    for limit in (-3, 3):
+        axis.axhline(limit, color="0.3", lw=0.6, ls="--")
+    axis.set_xlabel("cell short-circuit current (uA)")
+    axis.set_ylabel("error (%)")
+    axis.set_title("Less light, divide-by-8, tt, V_OC 1.1 V, model", fontsize=9)
+    axis.legend(fontsize=7)
+    save(fig, out / "photocurrent.png", label)
+    for isc, error, sample in zip(currents, errors, samples):
+        print(f"isc_ua = {1e6 * isc:.3g}: vcell_err_pct = {error:.3f}, vh_err_pct = {sample:.3f}")
 
 
 def main(argv=None):
@@ -203,7 +246,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     spec, out = Path(args.runs), Path(args.out)
     failed = []
-    for draw in (cell_voltage, vmref, hold_droop, detector, efficiency):
+    for draw in (cell_voltage, vmref, hold_droop, detector, efficiency, photocurrent):
         try:
             draw(spec, out, args.label)
         except (RunError, OSError, KeyError, ValueError) as error:

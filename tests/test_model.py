@@ -162,3 +162,10 @@ def test_failed_measure_is_seen():
     assert bench.FAILED.search(" meas tran tap find v(t985) at=20.99m failed!")
     assert bench.FAILED.search("doAnalyses: TRAN:  Timestep too small; time = 1e-3")
     assert not bench.FAILED.search("Warning: Dynamic gmin stepping failed")
+
+
+def test_slope_for_the_maximum_power_point():
+    assert magvoc.slope_for_mpp(0.756) == pytest.approx(8.0, abs=0.02)
+    softer = magvoc.slope_for_mpp(0.70)
+    model = magvoc.Model(parameters(slope=softer))
+    assert model.mpp_power() == pytest.approx(0.77 * model.cell_current(0.77), rel=1e-4)
