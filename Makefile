@@ -45,6 +45,15 @@ test: setup
 signoff: rtl
 	signoff run $(CONFIG)
 
+# sequencer testbench and reset test, then the netlist through the OpenROAD flow
+.PHONY: logic flow
+
+logic: rtl
+	python3 verif/logic.py
+
+flow: rtl
+	python3 scripts/flow.py
+
 # block benches at the corner crossings, outside CI; writes doc/crossings.md
 crossings: rtl
 	python3 scripts/crossings.py --jobs $(CROSSINGS_JOBS)
