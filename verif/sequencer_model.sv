@@ -1,6 +1,8 @@
 // Reference model of the sequencer at its ports, clock by clock
 
-module sequencer_model (
+module sequencer_model #(
+    parameter int DIV8_FLIPFLOPS = 2
+) (
     input  logic clk,
     input  logic div8,
     input  logic vd,
@@ -44,8 +46,8 @@ module sequencer_model (
             first  <= 1'b1;
         end else if (ready) begin
             if (clock == 0)
-                length <= div8_taken ? 16 : 128;
-            if (clock != 0 && clock == length - 1) begin
+                length <= (DIV8_FLIPFLOPS == 1 ? div8_seen : div8_taken) ? 16 : 128;
+            if (clock == length - 1) begin
                 clock <= 0;
                 first <= 1'b0;
             end else begin

@@ -16,7 +16,6 @@ module sequencer_tb;
     logic q = 1'b0;
 
     logic mc, p1, p2, run, on;
-    logic model_mc, model_p1, model_p2, model_run, model_on;
     int   clock;
     logic ready;
 
@@ -29,10 +28,23 @@ module sequencer_tb;
         .mc(mc), .p1(p1), .p2(p2), .run(run), .on(on)
     );
 
-    sequencer_model model (
+    // Reference models
+    // They differ only in the flip-flops that DIV8 passes before count 0 reads it. Both keep it
+    // synchronised by two flip-flops, counting the one loaded at count 0, so a new DIV8 takes
+    // effect at the next count 0 or the one after. The DUT must follow one model throughout.
+    wire [4:0] two_stages;
+    wire [4:0] one_stage;
+
+    sequencer_model #(.DIV8_FLIPFLOPS(2)) model (
         .clk(clk), .div8(div8), .vd(vd), .q(q),
-        .mc(model_mc), .p1(model_p1), .p2(model_p2), .run(model_run), .on(model_on),
-        .clock(clock), .ready(ready)
+        .mc(two_stages[4]), .p1(two_stages[3]), .p2(two_stages[2]), .run(two_stages[1]),
+        .on(two_stages[0]), .clock(clock), .ready(ready)
+    );
+
+    sequencer_model #(.DIV8_FLIPFLOPS(1)) model_one_stage (
+        .clk(clk), .div8(div8), .vd(vd), .q(q),
+        .mc(one_stage[4]), .p1(one_stage[3]), .p2(one_stage[2]), .run(one_stage[1]),
+        .on(one_stage[0]), .clock(), .ready()
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -50,24 +62,62 @@ module sequencer_tb;
             fail(message);
     endtask
 
+    // Outputs against both models, at the end of every clock and after every input change
+    int    two_stage_misses = 0;
+    int    one_stage_misses = 0;
+    string two_stage_first = "";
+    string one_stage_first = "";
+
+    function automatic string outputs_text(input logic [4:0] value);
+        return $sformatf("mc %b p1 %b p2 %b run %b on %b",
+                         value[4], value[3], value[2], value[1], value[0]);
+    endfunction
+
     task automatic compare(input string where);
-        check(mc === model_mc, $sformatf("%s: mc %b, model %b", where, mc, model_mc));
-        check(p1 === model_p1, $sformatf("%s: p1 %b, model %b", where, p1, model_p1));
-        check(p2 === model_p2, $sformatf("%s: p2 %b, model %b", where, p2, model_p2));
-        check(run === model_run, $sformatf("%s: run %b, model %b", where, run, model_run));
-        check(on === model_on, $sformatf("%s: on %b, model %b", where, on, model_on));
+        logic [4:0] outputs;
+        outputs = {mc, p1, p2, run, on};
+        checks += 5;
+        for (int index = 0; index < 5; index++) begin
+            if (outputs[index] !== two_stages[index])
+                two_stage_misses++;
+            if (outputs[index] !== one_stage[index])
+                one_stage_misses++;
+        end
+        if (outputs !== two_stages && two_stage_first == "")
+            two_stage_first = $sformatf("at %0.3f ms, %s: %s, model %s", $realtime / 1000.0, where,
+                                        outputs_text(outputs), outputs_text(two_stages));
+        if (outputs !== one_stage && one_stage_first == "")
+            one_stage_first = $sformatf("at %0.3f ms, %s: %s, model %s", $realtime / 1000.0, where,
+                                        outputs_text(outputs), outputs_text(one_stage));
     endtask
 
-    // Outputs against the model at the end of every clock and after every input change
+    logic p1_before_edge = 1'b0;
+
     always @(posedge clk) begin
         #(PERIOD - 0.25);
         compare($sformatf("clock %0d", clock));
+        p1_before_edge = p1;
     end
 
     always @(vd or q or div8) begin
         #(SETTLE);
         compare("input change");
     end
+
+    task automatic judge_models();
+        int misses;
+        misses = two_stage_misses < one_stage_misses ? two_stage_misses : one_stage_misses;
+        if (misses == 0)
+            $display("outputs follow the model with DIV8 through %0d flip-flop(s) before count 0",
+                     two_stage_misses == 0 ? 2 : 1);
+        else begin
+            $display("FAIL: %0d outputs differ from the model with DIV8 through two flip-flops, first %s",
+                     two_stage_misses, two_stage_first);
+            $display("FAIL: %0d outputs differ from the model with DIV8 through one flip-flop, first %s",
+                     one_stage_misses, one_stage_first);
+        end
+        failures += misses;
+    endtask
 
     // RUN never high while P2 is low, and P1 never high with P2, at every change
     always @(run or p2)
@@ -104,7 +154,7 @@ module sequencer_tb;
     realtime sample_edge;
 
     always @(posedge clk) begin
-        sample_due = model_p1 === 1'b1 && vd === 1'b1;
+        sample_due = p1_before_edge === 1'b1 && vd === 1'b1;
         sample_edge = $realtime;
         if (sample_due) begin
             #(GATE_DELAYS);
@@ -283,6 +333,7 @@ module sequencer_tb;
             endcase
         end
 
+        judge_models();
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
         $finish;
