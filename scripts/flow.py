@@ -94,6 +94,15 @@ def check_corners(log):
             raise ReportError(f"the final report did not read the {corner} corner")
 
 
+def check_clocked(log):
+    """Every register must be clocked, or the slack leaves its paths out (floorplan check_setup)."""
+    if "Floorplan check_setup" not in log:
+        raise ReportError("no check_setup in the floorplan log")
+    match = re.search(r"There (?:is|are) (\d+) unclocked register/latch pins?", log)
+    if match:
+        raise ReportError(f"{match.group(1)} register pins have no clock, so their paths are not timed")
+
+
 def run_flow(work, netlist, jobs):
     # a fresh folder every run, because the flow's make would keep stale stages
     if work.exists():
@@ -144,6 +153,7 @@ def main():
 
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     try:
+        check_clocked((logs / "2_1_floorplan.log").read_text())
         check_corners((logs / "6_report.log").read_text())
         setup, hold = worst_slack((logs / "6_report.json").read_text())
         violations = route_violations((logs / "5_2_route.json").read_text())

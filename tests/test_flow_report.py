@@ -16,6 +16,7 @@ import flow  # noqa: E402
 REPORT = (CASES / "flow_report.json").read_text()
 ROUTE = (CASES / "flow_route.json").read_text()
 REPORT_LOG = (CASES / "flow_report_log.txt").read_text()
+FLOORPLAN_LOG = (CASES / "flow_floorplan_log.txt").read_text()
 
 
 def edited(text, **changes):
@@ -57,6 +58,24 @@ def test_violations_are_the_final_count_not_the_first_iteration():
 
 def test_both_corners_read():
     flow.check_corners(REPORT_LOG)
+
+
+def test_every_register_clocked():
+    flow.check_clocked(FLOORPLAN_LOG)
+
+
+@pytest.mark.parametrize("line", ["Warning: There are 6 unclocked register/latch pins.",
+                                  "Warning: There is 1 unclocked register/latch pin."])
+def test_unclocked_registers_fail(line):
+    loop = "Warning: There is 1 combinational loop"
+    log = FLOORPLAN_LOG.replace(loop, f"{line}\n{loop}")
+    with pytest.raises(flow.ReportError):
+        flow.check_clocked(log)
+
+
+def test_floorplan_log_without_check_setup_fails():
+    with pytest.raises(flow.ReportError):
+        flow.check_clocked(FLOORPLAN_LOG.replace("Floorplan check_setup", ""))
 
 
 # Missing or garbled reports
