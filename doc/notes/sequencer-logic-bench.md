@@ -31,9 +31,9 @@ The seed is fixed (20261223) and every section is bounded by clocks:
 - VD released at ten phases of the clock (1 us after and before each edge, and between), with
   both period lengths
 - DIV8 raised at every count of the long period and dropped at every count of the short one, and
-  held for a single clock at each of the sixteen counts around the period's start
+  held for a single clock at each of counts 0 to 15
 - VD dropped in the synchroniser, at every count of the first and of a later period (all of the
-  short period, and counts 0 to 12, every fifteenth and the last eight of the long one)
+  short period, and counts 0 to 12, every sixteenth from 15, and 120 to 127 of the long one)
 - 20,000 clocks of random VD drops and DIV8 toggles
 
 Q toggles at random times throughout, so ON is checked with RUN high and low.
