@@ -224,20 +224,13 @@ module sequencer_tb;
         vd = 1'b1;
     endtask
 
-    task automatic wait_first_period_done();
-        at_count(0, 0.5);
-    endtask
-
     // Q toggles at random times throughout
-    logic q_random = 1'b1;
-
     initial begin
         int q_seed;
         q_seed = SEED + 1;
         forever begin
             #(1.0 + $unsigned($random(q_seed)) % 30000);
-            if (q_random)
-                q = ~q;
+            q = ~q;
         end
     end
 
