@@ -59,6 +59,15 @@ RUN ?= the last signoff run
 plots: setup
 	$(PYTHON) scripts/plots.py --runs build/signoff/magvoc/spec --label "$(RUN)"
 
+# sequencer testbench and reset test, then the netlist through the OpenROAD flow
+.PHONY: logic flow
+
+logic: rtl
+	$(PYTHON) verif/logic.py
+
+flow: rtl
+	$(PYTHON) scripts/flow.py
+
 # block benches at the corner crossings, outside CI; writes doc/crossings.md
 crossings: rtl setup
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
