@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import figures  # noqa: E402
 import magvoc_model as magvoc  # noqa: E402
 import restart  # noqa: E402
+import sampler_load  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 FAILED = re.compile(r"^\s*error|too small|aborted|failed!", re.IGNORECASE | re.MULTILINE)
@@ -27,6 +28,7 @@ ISC = 10e-6
 C_CELL = 1e-6
 CELL_SLOPE = 8
 # the hold is 40 pF of cap_cmim, scaled by the corner's capacitor setting
+PRESET = 0.5e-3
 C_HOLD = {"typ": 40e-12, "wcs": 44e-12, "bcs": 36e-12}
 
 
@@ -78,9 +80,9 @@ def controller_load(folder, voc, vsto):
     """The whole controller's draw from the cell node at V_OC and at 0.7 V_OC, clock held.
 
     Its operating point does not converge under PSP 103, so this runs in restarted segments
-    from zero, the cell capacitor charged, as the whole-circuit benches do.
+    from zero with the cell capacitor charged, as the V_M,ref bench does, and VH is set at the
+    first restart.
     """
-    held = magvoc.SHARE_RATIO * voc
     settings = restart.Settings(
         tstop=10e-3,
         options="method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18",
@@ -88,15 +90,16 @@ def controller_load(folder, voc, vsto):
         fixture="benches/model/load_fixture.spice",
         fixture_cells="benches/model/load_cells.spice",
         params={"vsto": vsto},
-        driven=frozenset({"v(source)", "v(vstore)", "v(vrefsource)", "v(phase)"}),
-        initial_ic={"v(cell)": voc, "v(vsto)": vsto, "v(xdut.vh)": held,
-                    "v(xdut.xsampler.plate3)": held},
+        driven=frozenset({"v(target)", "v(vstore)", "v(vrefsource)", "v(phase)"}),
+        edges=(PRESET,),
+        initial_ic={"v(cell)": sampler_load.START_RATIO * voc, "v(vsto)": vsto},
+        adjust=sampler_load.held_preset(voc, folder / "load" / "magvoc_flat.spice"),
     )
     result = restart.run(folder / "load", settings, ["i(vload)"])
     if result.ended != "end":
         raise SimulationError(f"load: the run did not reach its end: {result.ended}")
     time, current = result.rows[:, 0], result.rows[:, 1]
-    return (figures.mean(time, current, 4e-3, 6e-3), figures.mean(time, current, 8.5e-3, 10e-3))
+    return (figures.mean(time, current, 5e-3, 6e-3), figures.mean(time, current, 9e-3, 10e-3))
 
 
 def block_parameters(folder, voc, vsto, temp_c, cap):
@@ -175,7 +178,7 @@ def main(argv):
     (folder / "parameters.json").write_text(json.dumps(parameters.__dict__, indent=1))
 
     p = parameters
-    figures = [
+    block_figures = [
         ("load_open_na", p.load_open * 1e9), ("load_track_na", p.load_track * 1e9),
         ("tap985", p.tap985), ("share_gain", p.share_gain),
         ("injection_mv", extra["injection_mv"]), ("leak_fa", p.leak * 1e15),
@@ -185,7 +188,7 @@ def main(argv):
         ("fall_rate_v_per_ms", extra["fall_rate_v_per_ms"]),
         ("rise_rate_v_per_ms", extra["rise_rate_v_per_ms"]),
     ]
-    for name, value in figures:
+    for name, value in block_figures:
         print(f"{name} = {value:.6g}")
 
     error_pct, samples = magvoc.cell_error_pct(magvoc.Model(p, seed))
