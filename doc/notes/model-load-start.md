@@ -17,8 +17,12 @@ held, at V_OC and at 0.7 V_OC. The first deck ran it as one plain transient.
 ## Fix
 
 The load now runs through benches/restart.py like the whole-circuit benches: a fixture with
-the supply behind 10 kohm on 1 uF charged to V_OC (benches/model/load_fixture.spice), the clock
-held low, and restarted segments from the last accepted point after any NaN. At tt, V_OC 1.1 V
-it gives 76.7 nA at V_OC and 71.8 nA at 0.7 V_OC for 2.1 CPU-min for the whole model bench.
-The difference from the ramped deck's 82.7 nA is the state the comparators and the latch settle
-into from the two starts; both are the open-load state with the clock still.
+the clock held low and restarted segments from the last accepted point after any NaN
+(benches/model/load_fixture.spice). A first version started from uic with the cell node at
+V_OC, VH at 0.6895 V_OC and the supply a voltage source behind 10 kohm. It ran at tt (76.7 nA
+at V_OC, 71.8 nA at 0.7 V_OC) but turned NaN in its first step at fast_hot, V_OC 1.3 V, so no
+row was written to restart from. It now starts as the V_M,ref bench does: the cell capacitor at
+0.68 V_OC, VH empty and set at the first restart (0.5 ms), and the supply a current of
+(target - cell) / 1 kohm, so that no voltage source meets an inconsistent first point. At
+fast_hot, V_OC 1.3 V, it gives 493 nA at V_OC and 376 nA at 0.7 V_OC with the 58-cell sequencer,
+and the whole model bench costs 2.5 CPU-min.
