@@ -35,8 +35,9 @@ SETTLED = 1e-3
 SAMPLE_LEAD = 10e-6
 LOAD_FROM = 2e-3
 LOAD_TO = 0.1e-3
-HOLD_FROM = 5e-3
+HOLD_FROM = 2e-3
 HOLD_SPAN = 17e-3
+HOLD_MARGIN = 20e-6
 RUN_TAIL = 1e-3
 
 # VH, the share plate and the middle of S2, which P2 holds closed at the start
@@ -56,12 +57,44 @@ KEEP = {
     "p2": "v(xdut.p2)",
     "q": "v(xdut.q)",
     "load": "i(vload)",
+    "mc_held": "v(xdut.mc_held)",
 }
+
+# the sequencer's outputs, which the held copy keeps to itself
+SEQUENCER_OUTPUTS = ("MC", "P1", "P2", "RUN", "ON")
 
 
 def storage_level(voc):
     levels, storages = zip(*STORAGE)
     return float(np.interp(voc, levels, storages))
+
+
+def timed_top(path, top="spice/magvoc.spice"):
+    """The top level with its sequencer held in the MC state and the sample timed by kit cells.
+
+    Clocking the synthesised sequencer into a sample of a normal period takes its reset release
+    and a whole first period, some 23 clocks of the whole circuit. What the open cell sees of the
+    sequencer is its leakage, so the real cells stay on the cell with CLK low and DIV8 low, as in
+    the clock before the sample, and with VD and Q from the blocks. Out of reset they hold
+    MC, and their outputs load only their own nets. The stand-in in sampler_load_cells.spice
+    times P1, P2 and MC.
+    """
+    lines = (restart.ROOT / top).read_text().splitlines()
+    found = [index for index, line in enumerate(lines)
+             if line.split()[:1] == ["xseq"] and line.split()[-1] == "sequencer"]
+    if len(found) != 1:
+        raise figures.FigureError(f"{len(found)} sequencer instances in {top}, one expected")
+    fields = lines[found[0]].split()
+    if len(fields) != 13:
+        raise figures.FigureError(f"sequencer instance with {len(fields) - 2} pins, 11 expected")
+    held = fields[:5] + [f"{name}_HELD" for name in SEQUENCER_OUTPUTS] + fields[10:]
+    lines[found[0]:found[0] + 1] = [
+        " ".join(held),
+        " ".join(["xtiming"] + fields[1:12] + ["sequencer_timing"]),
+    ]
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def held_plates(lines):
@@ -111,8 +144,9 @@ def held_preset(voc, flat):
     return adjust
 
 
-class LatchWatch:
-    """Stops a segment whose Newton solve has left the window latch between the rails.
+class SampleWatch:
+    """Stops a segment whose Newton solve has left the window latch between the rails, and ends
+    the hold once it holds a whole window cycle.
 
     At the tolerances of the open-load clocks a solve can land Q near mid-rail, where it stays
     and draws microamperes of crossover current from the cell.
@@ -127,11 +161,13 @@ class LatchWatch:
         self.previous = None
         self.base = 0
         self.mid_since = None
+        self.rises = []
 
     def rewind(self, time, values):
         self.previous = (float(time), np.asarray(values, dtype=float))
         self.base = 0
         self.mid_since = None
+        self.rises = [rise for rise in self.rises if rise <= time]
 
     def scan(self, times, rows):
         """Row number (counted from the last rewind) of the first broken row, or None."""
@@ -143,7 +179,29 @@ class LatchWatch:
         stuck = restart.stuck_between_rails(self, all_times, middle, base, self.MIDRAIL)
         if stuck is not None:
             self.reason = "latch between rails"
-        return stuck
+            return stuck
+
+        # the runner checks hold_complete() at the end of a segment, so the segment ends a
+        # little after the second rise of Q in the hold
+        rises = figures.crossings(all_times, fraction, 0.5, rising=True)
+        self.rises += [float(rise) for rise in rises if rise > P2_RISE + HOLD_FROM]
+        if len(self.rises) < 2:
+            return None
+        past = np.flatnonzero(all_times[1:] >= self.rises[1] + HOLD_MARGIN)
+        if past.size == 0:
+            return None
+        self.reason = "hold complete"
+        return base + int(past[0])
+
+
+def hold_complete(names, rows):
+    """True once the kept rows hold two rises of Q in the hold, a whole window cycle."""
+    columns = {name: position for position, name in enumerate(names)}
+    time = rows[:, 0]
+    fraction = rows[:, columns["v(xdut.q)"]] / np.maximum(rows[:, columns["v(vdd)"]], 1e-9)
+    rises = figures.crossings(time, fraction, 0.5, rising=True)
+    rises = rises[rises > P2_RISE + HOLD_FROM]
+    return rises.size >= 2 and time[-1] > rises[1]
 
 
 def settled_after(time, error, start):
@@ -173,6 +231,9 @@ def measure(wave, voc):
     share_at = figures.first_after(figures.crossings(time, wave["p2"], half, rising=True),
                                    sample_at)
     before = sample_at - SAMPLE_LEAD
+    held_low = figures.minimum(time, wave["mc_held"] - half, sample_at - LOAD_FROM, sample_at)
+    if held_low <= 0:
+        raise figures.FigureError("the held sequencer leaves its MC state before the sample")
 
     cell_at_sample = figures.value_at(time, wave["vdd"], before)
     tap_at_sample = figures.value_at(time, wave["tap"], before)
@@ -227,7 +288,7 @@ def waveform(names, rows):
     return wave
 
 
-def settings_for(voc, folder):
+def settings_for(voc, folder, top="spice/magvoc.spice"):
     """The run from uic with the cell at the bottom of an undershoot.
 
     The controller's operating point does not converge (PSP 103 under OSDI), so every other node
@@ -237,12 +298,16 @@ def settings_for(voc, folder):
     storage = storage_level(voc)
     return restart.Settings(
         tstop=P2_RISE + HOLD_SPAN + RUN_TAIL,
-        tmax=20e-6,
+        # the open-load clocks are a smooth settling, and the window's events set their own steps
+        tmax=100e-6,
         options="method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18",
         rescue_options="method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-18",
         edges=(PRESET, P1_FALL),
+        # P1 falling to MC falling takes 8 us; the rest of the rescue stretch is only cost
+        edge_span=20e-6,
         rescue_from=P1_FALL - restart.Settings.edge_lead,
         fixture="benches/sampler_load_fixture.spice",
+        top=str(top),
         fixture_cells="benches/sampler_load_cells.spice",
         params={"storage": storage},
         driven=frozenset({"v(mc_level)", "v(p1_level)", "v(p2_level)", "v(vstore)",
@@ -260,9 +325,10 @@ def main(argv):
     voc = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"]) / "segments"
 
+    top = timed_top(Path(os.environ["SIGNOFF_DIR"]) / "magvoc_timed.spice")
     started = wallclock.time()
-    result = restart.run(folder, settings_for(voc, folder), list(KEEP.values()),
-                         watch=LatchWatch())
+    result = restart.run(folder, settings_for(voc, folder, top), list(KEEP.values()),
+                         done=hold_complete, watch=SampleWatch())
     print(f"run ended: {result.ended}; {wallclock.time() - started:.0f} s of wall time")
 
     # the whole command: flattening, every segment and this script
@@ -273,7 +339,7 @@ def main(argv):
     print(f"cpu_min = {cpu / 60:.3f}")
     print(f"restarts = {result.restarts}")
     print(f"points = {result.points}")
-    if result.ended != "end":
+    if result.ended not in ("end", "figures complete"):
         print(f"the run did not reach its end: {result.ended}", file=sys.stderr)
         return 1
 

@@ -24,13 +24,13 @@ BENCHES = {
     "bias_start": "bias",
     "detector": "detector",
     "wcmp": "wcmp, latch",
-    "sampler": "sampler, wstring",
+    "sampler": "sampler on the controller",
     "sampler_leak": "sampler, wstring",
     "pswitch": "pswitch",
     "sequencer": "sequencer",
 }
 
-# The sequencer bench takes about 12 CPU-min a case, the others a few.
+# The sequencer bench takes about 12 CPU-min a case, sampler about 5, the others a few.
 LONGEST_FIRST = ["sequencer", "sampler", "pswitch", "detector", "wcmp", "sampler_leak", "bias_start"]
 
 # The wcmp bench sets its own supply and signoff refuses a vdd that a deck never reads.
@@ -239,6 +239,9 @@ def write_doc(results, path, run_text, corners=(), netlists=None):
         "typical corner alone (the current budgets) and the mismatch samples are left out, and the",
         "whole-circuit benches (system, startup) are not run. The latch has no bench of its own and",
         "is exercised inside wcmp. The window string is exercised by sampler and sampler_leak.",
+        "The sampler bench is the one of signoff/magvoc.toml. It runs every block on the cell,",
+        "the sequencer's kit cells held in their MC state among them, and times the sample with",
+        "kit gates (benches/sampler_load.py).",
         "",
         "| Crossing | Process | Temperature | Resistors and capacitors |",
         "|---|---|---|---|",

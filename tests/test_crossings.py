@@ -76,7 +76,7 @@ class CrossingsTest(unittest.TestCase):
         crossings.write_doc(results, path, "Three cases.")
         with open(path) as handle:
             text = handle.read()
-        self.assertIn("| sampler, wstring | sampler | fast_hot_wcs | 0.9 | vmref_accuracy "
+        self.assertIn("| sampler on the controller | sampler | fast_hot_wcs | 0.9 | vmref_accuracy "
                       "| -1 to 1 % | -0.64 | pass |", text)
         self.assertIn("| wcmp_delay_fast_hot_wcs_own | not run | ngspice stopped: timestep too small |",
                       text)

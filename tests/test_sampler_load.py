@@ -62,7 +62,7 @@ def sample_run(tau=SHARE_TAU, drift=DRIFT):
     plate = np.where(time < SHARE, 0.0, common - 0.7 * difference)
     return {
         "time": time, "vdd": vdd, "tap": tap, "vh": vh, "plate": plate, "p1": p1, "p2": p2,
-        "q": q, "load": np.full_like(time, LOAD),
+        "q": q, "load": np.full_like(time, LOAD), "mc_held": np.full_like(time, VOC),
     }
 
 
@@ -98,8 +98,8 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(self.got["cell_settle_pct"], 100 * (0.99 / loaded - 1), delta=1e-6)
 
     def test_window(self):
-        # four rises of Q from 5 to 17 ms after the share
-        self.assertEqual(self.got["window_cycles"], 3)
+        # five rises of Q from 2 to 17 ms after the share
+        self.assertEqual(self.got["window_cycles"], 4)
         self.assertAlmostEqual(self.got["hold_ripple_mv"], 2e3 * RIPPLE, delta=1e-4)
 
     def test_share_error(self):
@@ -148,13 +148,13 @@ class BadRuns(unittest.TestCase):
 
     def test_run_ends_before_the_hold(self):
         wave = sample_run()
-        kept = wave["time"] < SHARE + 10e-3
+        kept = wave["time"] < SHARE + 6e-3
         with self.assertRaises(figures.FigureError):
             sampler_load.measure({name: values[kept] for name, values in wave.items()}, VOC)
 
     def test_no_window(self):
         wave = sample_run()
-        wave["q"] = np.where(wave["time"] > SHARE + 8e-3, 0.0, wave["q"])
+        wave["q"] = np.where(wave["time"] > SHARE + 6e-3, 0.0, wave["q"])
         with self.assertRaises(figures.FigureError):
             sampler_load.measure(wave, VOC)
 
@@ -167,6 +167,12 @@ class BadRuns(unittest.TestCase):
     def test_negative_load(self):
         wave = sample_run()
         wave["load"] = -wave["load"]
+        with self.assertRaises(figures.FigureError):
+            sampler_load.measure(wave, VOC)
+
+    def test_held_sequencer_leaves_mc(self):
+        wave = sample_run()
+        wave["mc_held"] = np.where(wave["time"] > SAMPLE - 1e-3, 0.0, VOC)
         with self.assertRaises(figures.FigureError):
             sampler_load.measure(wave, VOC)
 
@@ -286,26 +292,97 @@ class Latch(unittest.TestCase):
     def test_between_rails(self):
         times = 1e-6 * np.arange(20)
         q = np.where((np.arange(20) >= 5) & (np.arange(20) < 15), 0.5, 1.0)
-        watch = sampler_load.LatchWatch()
+        watch = sampler_load.SampleWatch()
         self.assertEqual(watch.scan(times, self.rows(q)), 5)
         self.assertEqual(watch.reason, "latch between rails")
 
     def test_edge_passes(self):
         times = 1e-6 * np.arange(20)
         q = np.where(times < 5e-6, 0.0, np.where(times < 8e-6, 0.5, 1.0))
-        self.assertIsNone(sampler_load.LatchWatch().scan(times, self.rows(q)))
+        self.assertIsNone(sampler_load.SampleWatch().scan(times, self.rows(q)))
 
     def test_across_calls(self):
         times = 1e-6 * np.arange(20)
         q = np.where(np.arange(20) >= 8, 0.4, 0.0)
-        watch = sampler_load.LatchWatch()
+        watch = sampler_load.SampleWatch()
         self.assertIsNone(watch.scan(times[:12], self.rows(q[:12])))
         self.assertEqual(watch.scan(times[12:], self.rows(q[12:])), 8)
 
     def test_dark_supply(self):
         times = 1e-6 * np.arange(20)
         rows = np.column_stack((np.full(len(times), 0.3), np.full(len(times), 0.15)))
-        self.assertIsNone(sampler_load.LatchWatch().scan(times, rows))
+        self.assertIsNone(sampler_load.SampleWatch().scan(times, rows))
+
+
+class HoldEnd(unittest.TestCase):
+    """The run ends a little after the second rise of Q from 2 ms after P2 rises."""
+
+    def rows(self, times, q):
+        return np.column_stack((np.full(len(times), 1.0), q))
+
+    def window(self, rises):
+        times = sampler_load.P2_RISE + 1e-6 * np.arange(12000)
+        q = np.zeros(len(times))
+        for rise in rises:
+            q[(times >= rise) & (times < rise + 0.5e-3)] = 1.0
+        return times, q
+
+    def test_second_rise(self):
+        start = sampler_load.P2_RISE
+        times, q = self.window((start + 1e-3, start + 3e-3, start + 6e-3, start + 9e-3))
+        row = sampler_load.SampleWatch().scan(times, self.rows(times, q))
+        self.assertAlmostEqual(times[row], start + 6e-3 + sampler_load.HOLD_MARGIN, delta=2e-6)
+
+    def test_across_segments(self):
+        start = sampler_load.P2_RISE
+        times, q = self.window((start + 3e-3, start + 7e-3))
+        watch = sampler_load.SampleWatch()
+        self.assertIsNone(watch.scan(times[:5000], self.rows(times[:5000], q[:5000])))
+        row = watch.scan(times[5000:], self.rows(times[5000:], q[5000:]))
+        self.assertAlmostEqual(times[row], start + 7e-3 + sampler_load.HOLD_MARGIN, delta=2e-6)
+
+    def test_rewound_rise_forgotten(self):
+        start = sampler_load.P2_RISE
+        times, q = self.window((start + 3e-3, start + 7e-3))
+        watch = sampler_load.SampleWatch()
+        watch.scan(times[:5000], self.rows(times[:5000], q[:5000]))
+        watch.rewind(start + 2.5e-3, [1.0, 0.0])
+        kept = times > start + 2.5e-3
+        times, q = times[kept], q[kept]
+        self.assertIsNone(watch.scan(times[:2000], self.rows(times[:2000], q[:2000])))
+
+    def test_complete(self):
+        start = sampler_load.P2_RISE
+        times, q = self.window((start + 3e-3, start + 7e-3))
+        names = ["time", "v(vdd)", "v(xdut.q)"]
+        rows = np.column_stack((times, np.ones(len(times)), q))
+        self.assertTrue(sampler_load.hold_complete(names, rows))
+        early = times < start + 6e-3
+        self.assertFalse(sampler_load.hold_complete(names, rows[early]))
+        # a Q that stays low in the hold
+        rows[:, 2] = 0.0
+        self.assertFalse(sampler_load.hold_complete(names, rows))
+
+
+class TimedTop(unittest.TestCase):
+
+    def test_sequencer_held(self):
+        with tempfile.TemporaryDirectory() as folder:
+            lines = sampler_load.timed_top(Path(folder) / "top.spice").read_text().splitlines()
+        held = [line for line in lines if line.split()[-1:] == ["sequencer"]]
+        timing = [line for line in lines if line.split()[-1:] == ["sequencer_timing"]]
+        self.assertEqual(held, ["xseq CLK DIV8 VD Q MC_HELD P1_HELD P2_HELD RUN_HELD ON_HELD "
+                                "VDD VSS sequencer"])
+        self.assertEqual(timing, ["xtiming CLK DIV8 VD Q MC P1 P2 RUN ON VDD VSS "
+                                  "sequencer_timing"])
+
+    def test_no_sequencer(self):
+        with tempfile.TemporaryDirectory() as folder:
+            top = Path(folder) / "top.spice"
+            top.write_text("* top\n.subckt magvoc VDD VSS\n.ends magvoc\n")
+            with mock.patch.object(restart, "ROOT", Path(folder)):
+                with self.assertRaises(figures.FigureError):
+                    sampler_load.timed_top(Path(folder) / "out.spice", top="top.spice")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ include = "tests/cases/crossings_limits.toml"
 
 [[bench]]
 name = "sampler"
-deck = "benches/sampler.spice"
+command = "python3 benches/sampler_load.py"
 
 [[bench]]
 name = "wcmp"
