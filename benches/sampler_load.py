@@ -60,6 +60,9 @@ KEEP = {
     "mc_held": "v(xdut.mc_held)",
 }
 
+SEQUENCER_NETLIST = "build/rtl/sequencer.spice"
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
 # the sequencer's outputs, which the held copy keeps to itself
 SEQUENCER_OUTPUTS = ("MC", "P1", "P2", "RUN", "ON")
 
@@ -73,11 +76,12 @@ def timed_top(path, top="spice/magvoc.spice"):
     """The top level with its sequencer held in the MC state and the sample timed by kit cells.
 
     Clocking the synthesised sequencer into a sample of a normal period takes its reset release
-    and a whole first period, some 23 clocks of the whole circuit. What the open cell sees of the
-    sequencer is its leakage, so the real cells stay on the cell with CLK low and DIV8 low, as in
-    the clock before the sample, and with VD and Q from the blocks. Out of reset they hold
-    MC, and their outputs load only their own nets. The stand-in in sampler_load_cells.spice
-    times P1, P2 and MC.
+    and a whole first period, some 23 clocks of the whole circuit, and 22 clocks of a faster
+    clock cost some 6 CPU-min. What the open cell sees of the sequencer is its leakage, so the
+    real cells stay on the cell with CLK and DIV8 low and with VD and Q from the blocks. With no
+    clock edge after VD rises, the counter stays in reset through the synchroniser and holds MC,
+    as at the start of a first period. Their outputs load only their own nets, and the stand-in
+    in sampler_load_cells.spice times P1, P2 and MC for the blocks.
     """
     lines = (restart.ROOT / top).read_text().splitlines()
     found = [index for index, line in enumerate(lines)
@@ -94,6 +98,34 @@ def timed_top(path, top="spice/magvoc.spice"):
     ]
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def completed_netlist(path, netlist, top="spice/magvoc.spice"):
+    """signoff's netlist, with the schematics of the blocks that it leaves out.
+
+    signoff/sampler.toml lists the drawn sampler alone, so its netlist holds no other block. The
+    bench then takes the top level's blocks from spice/, the sequencer from build/rtl/ and the
+    kit's standard cells, as the first sampler deck took the window string.
+    """
+    text = Path(netlist).read_text()
+    defined = {line.split()[1].lower() for line in text.splitlines()
+               if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    includes = [Path(netlist).resolve()]
+    for line in (restart.ROOT / top).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include":
+            block = Path(fields[1]).stem
+            if block.lower() not in defined:
+                includes.append(restart.ROOT / "spice" / fields[1])
+    if "sequencer" not in defined:
+        includes.append(restart.ROOT / SEQUENCER_NETLIST)
+        includes.append(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS)
+    missing = [str(include) for include in includes if not include.exists()]
+    if missing:
+        raise figures.FigureError(f"no netlist {', '.join(missing)}")
+    path = Path(path)
+    path.write_text("".join(f".include {include}\n" for include in includes))
     return path
 
 
@@ -325,7 +357,10 @@ def main(argv):
     voc = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"]) / "segments"
 
-    top = timed_top(Path(os.environ["SIGNOFF_DIR"]) / "magvoc_timed.spice")
+    run_folder = Path(os.environ["SIGNOFF_DIR"])
+    os.environ["SIGNOFF_NETLIST"] = str(completed_netlist(run_folder / "netlist_complete.spice",
+                                                          os.environ["SIGNOFF_NETLIST"]))
+    top = timed_top(run_folder / "magvoc_timed.spice")
     started = wallclock.time()
     result = restart.run(folder, settings_for(voc, folder, top), list(KEEP.values()),
                          done=hold_complete, watch=SampleWatch())

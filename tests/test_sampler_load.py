@@ -63,6 +63,7 @@ def sample_run(tau=SHARE_TAU, drift=DRIFT):
     return {
         "time": time, "vdd": vdd, "tap": tap, "vh": vh, "plate": plate, "p1": p1, "p2": p2,
         "q": q, "load": np.full_like(time, LOAD), "mc_held": np.full_like(time, VOC),
+
     }
 
 
@@ -198,7 +199,10 @@ class FailedRun(unittest.TestCase):
                                  ended="segment 4 from 0.1 s made no progress (nan)")
         with tempfile.TemporaryDirectory() as folder, \
                 mock.patch.dict(os.environ, {"SIGNOFF_VDD": "1.3", "SIGNOFF_DIR": folder}), \
-                mock.patch.object(restart, "run", return_value=stopped):
+                mock.patch.object(restart, "run", return_value=stopped), \
+                mock.patch.object(sampler_load, "completed_netlist",
+                                  return_value=Path(folder) / "netlist.spice"), \
+                mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": "netlist.spice"}):
             self.assertEqual(sampler_load.main(["sampler_load.py"]), 1)
 
 
@@ -362,6 +366,48 @@ class HoldEnd(unittest.TestCase):
         # a Q that stays low in the hold
         rows[:, 2] = 0.0
         self.assertFalse(sampler_load.hold_complete(names, rows))
+
+
+class CompletedNetlist(unittest.TestCase):
+
+    def netlist(self, folder, cells):
+        path = Path(folder) / "netlist.spice"
+        path.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in cells))
+        return path
+
+    def included(self, path):
+        return [line.split()[1] for line in path.read_text().splitlines()]
+
+    def test_sampler_alone(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = self.netlist(folder, ["sampler"])
+            with mock.patch.object(Path, "exists", return_value=True):
+                path = sampler_load.completed_netlist(Path(folder) / "out.spice", netlist)
+            included = self.included(path)
+        names = [Path(name).name for name in included]
+        self.assertEqual(names[0], "netlist.spice")
+        self.assertNotIn("sampler.spice", names)
+        for block in ("wstring", "bias", "detector", "wcmp", "latch", "pswitch"):
+            self.assertIn(f"{block}.spice", names)
+        self.assertIn(str(Path(restart.ROOT) / "build" / "rtl" / "sequencer.spice"), included)
+        self.assertIn("sg13g2_stdcell.spice", names)
+
+    def test_every_block_listed(self):
+        cells = ["wstring", "bias", "detector", "wcmp", "latch", "sampler", "pswitch", "sequencer"]
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = self.netlist(folder, cells)
+            path = sampler_load.completed_netlist(Path(folder) / "out.spice", netlist)
+            self.assertEqual(self.included(path), [str(netlist.resolve())])
+
+    def test_missing_schematic(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = self.netlist(folder, ["sampler"])
+            top = Path(folder) / "top.spice"
+            top.write_text(".include nosuchblock.spice\n")
+            with mock.patch.object(restart, "ROOT", Path(folder)):
+                with self.assertRaises(figures.FigureError):
+                    sampler_load.completed_netlist(Path(folder) / "out.spice", netlist,
+                                                   top="top.spice")
 
 
 class TimedTop(unittest.TestCase):
