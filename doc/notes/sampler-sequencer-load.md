@@ -80,8 +80,8 @@ adds six more runs.
 
 ## Results
 
-Nominal runs from `signoff sim signoff/magvoc.toml sampler --corner C --at vdd=V`, with the
-58-cell sequencer of rtl/sequencer.sv and with the 39-cell ripple counter that is being
+Nominal runs from `signoff sim signoff/magvoc.toml sampler --corner C --at vdd=V` (tt at
+V_OC 0.9 V from the sampler.toml run below), with the 58-cell sequencer of rtl/sequencer.sv and with the 39-cell ripple counter that is being
 written to cut the leakage (built in a scratch copy for this comparison). The load is the cell's
 whole current over the 2 ms before the sample.
 
