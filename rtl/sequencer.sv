@@ -1,10 +1,11 @@
 // Sequencer of the sample-and-hold timing.
 //
-// A counter of 128 clocks (16 with div8) opens the load path with mc for the first five clocks
-// of every period, ten in the first period after a reset, and raises p1 in the last of them.
-// At the end of p1 the gates below run the sample in order: p1 falls, p2 rises, then mc falls
-// and run rises. vd low clears everything but the div8 synchroniser and holds mc high; its
-// release and div8 are synchronised to clk, and div8 is taken only at count 0.
+// A ripple counter of 128 clocks (16 with div8) opens the load path with mc for the first five
+// clocks of every period, ten in the first period after a reset, and raises p1 in the last of
+// them. mc and p1 are registered from the settled count, so the ripple never reaches them. At
+// the end of p1 the gates below run the sample in order: p1 falls, p2 rises, then mc falls and
+// run rises. vd low clears everything but the div8 synchroniser and holds mc high; its release
+// and div8 are synchronised to clk, and div8 is taken only at count 0.
 
 module sequencer (
     input  logic clk,
@@ -18,65 +19,102 @@ module sequencer (
     output logic on
 );
 
-    // Synchronisers
+    // VD synchroniser
+    // The first flip-flop loads a constant, so that VD reaches the logic only as a reset and
+    // never through a data path that it could violate.
     logic [1:0] vd_sync;
-    logic [1:0] div8_sync;
     logic       ready;
 
     always_ff @(posedge clk or negedge vd) begin
         if (!vd)
             vd_sync <= 2'b00;
         else
-            vd_sync <= {vd_sync[0], vd};
+            vd_sync <= {vd_sync[0], 1'b1};
     end
-
-    // DIV8 is synchronised without reset: it is valid by the time ready rises. Reset by VD, its
-    // first flip-flop could leave reset one clock after vd_sync on a slow VD edge, so the first
-    // count 0 would read the old DIV8 and the first period would run 128 clocks.
-    always_ff @(posedge clk)
-        div8_sync <= {div8_sync[0], div8};
 
     assign ready = vd_sync[1];
 
-    // Period counter
-    logic [6:0] count;
-    logic [6:0] count_next;
-    logic       short_period;
-    logic       first_period;
-    logic       last_clock;
-    logic [3:0] open_last;
-    logic       mc_reg;
-    logic       p1_reg;
+    // DIV8 synchroniser
+    // Its first flip-flop has no reset, so that it is valid by the time ready rises. The second
+    // is short_period, which loads only at count 0.
+    logic div8_sync;
 
-    assign last_clock = (count[3:0] == 4'd15) && (short_period || count[6:4] == 3'd7);
-    assign count_next = last_clock ? 7'd0 : count + 7'd1;
-    assign open_last  = first_period ? 4'd9 : 4'd4;
+    always_ff @(posedge clk)
+        div8_sync <= div8;
+
+    // Period counter
+    // count runs down from 0 to 127 (15 with div8) and on to 1, one stage clocked by the rise of
+    // the stage below. The upper three stages are held at zero in the short period. When div8
+    // is dropped, they leave reset one flip-flop delay after the count 0 edge, and the rise of
+    // count[3] reaches them four flip-flop delays after it.
+    logic [6:0] count;
+    logic       upper_ready;
+    logic       short_period;
+
+    assign upper_ready = ready & ~short_period;
+
+    always_ff @(posedge clk or negedge ready) begin
+        if (!ready)
+            count[0] <= 1'b0;
+        else
+            count[0] <= ~count[0];
+    end
+
+    for (genvar stage = 1; stage < 4; stage++) begin : lower
+        always_ff @(posedge count[stage - 1] or negedge ready) begin
+            if (!ready)
+                count[stage] <= 1'b0;
+            else
+                count[stage] <= ~count[stage];
+        end
+    end
+
+    for (genvar stage = 4; stage < 7; stage++) begin : upper
+        always_ff @(posedge count[stage - 1] or negedge upper_ready) begin
+            if (!upper_ready)
+                count[stage] <= 1'b0;
+            else
+                count[stage] <= ~count[stage];
+        end
+    end
+
+    // Decode of the settled count
+    // While mc is high the count is within the first sixteen clocks of the period, where its low
+    // four bits alone tell the clock: 13 before the fifth clock and 8 before the tenth.
+    logic at_zero;
+    logic at_one;
+    logic later_period;
+    logic before_p1;
+    logic idle;
+    logic p1_reg;
+
+    assign at_zero   = count == 7'd0;
+    assign at_one    = count == 7'd1;
+    assign before_p1 = count[3:0] == (later_period ? 4'd13 : 4'd8);
 
     always_ff @(posedge clk or negedge ready) begin
         if (!ready) begin
-            count        <= 7'd0;
             short_period <= 1'b0;
-            first_period <= 1'b1;
-            mc_reg       <= 1'b1;
+            later_period <= 1'b0;
+            idle         <= 1'b0;
             p1_reg       <= 1'b0;
         end else begin
-            count  <= count_next;
-            mc_reg <= count_next <= {3'd0, open_last};
-            p1_reg <= count_next == {3'd0, open_last};
-            if (count == 7'd0)
-                short_period <= div8_sync[1];
-            if (count == {3'd0, open_last})
-                first_period <= 1'b0;
+            if (at_zero)
+                short_period <= div8_sync;
+            if (p1_reg)
+                later_period <= 1'b1;
+            idle   <= ~at_one & (idle | p1_reg);
+            p1_reg <= ~idle & before_p1;
         end
     end
 
     // Sample ordering, one kept gate each so that synthesis cannot fold p1 and p2 back onto
     // p1_reg: p2 waits for p1 to fall, p1 waits for p2 to fall, and mc waits for p2 to rise.
-    sequencer_and_not u_p1  (.a(p1_reg), .b(p2),     .y(p1));
-    sequencer_nor     u_p2  (.a(p1_reg), .b(p1),     .y(p2));
-    sequencer_or_not  u_mc  (.a(mc_reg), .b(p2),     .y(mc));
-    sequencer_not     u_run (.a(mc),                 .y(run));
-    sequencer_and     u_on  (.a(q),      .b(run),    .y(on));
+    sequencer_and_not u_p1  (.a(p1_reg), .b(p2),  .y(p1));
+    sequencer_nor     u_p2  (.a(p1_reg), .b(p1),  .y(p2));
+    sequencer_nand    u_mc  (.a(idle),   .b(p2),  .y(mc));
+    sequencer_not     u_run (.a(mc),              .y(run));
+    sequencer_and     u_on  (.a(q),      .b(run), .y(on));
 
 endmodule
 
@@ -91,8 +129,8 @@ module sequencer_nor (input logic a, input logic b, output logic y);
 endmodule
 
 (* keep_hierarchy *)
-module sequencer_or_not (input logic a, input logic b, output logic y);
-    assign y = a | ~b;
+module sequencer_nand (input logic a, input logic b, output logic y);
+    assign y = ~(a & b);
 endmodule
 
 (* keep_hierarchy *)

@@ -25,7 +25,8 @@ yosys insbuf -buf sg13g2_buf_1 A X
 yosys splitnets -ports
 yosys opt_clean -purge
 
-# Fewer than 60 cells
-yosys select -assert-max 59 sequencer/t:*
+# 39 cells, 14 of them flip-flops
+yosys select -assert-max 39 sequencer/t:*
+yosys select -assert-max 14 sequencer/t:sg13g2_df*
 yosys tee -q -o $out_dir/sequencer.stat stat -liberty $liberty
 yosys write_verilog -noattr -noexpr -nohex -nodec $out_dir/sequencer.v
