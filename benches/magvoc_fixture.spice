@@ -7,10 +7,12 @@
 xcell vcell 0 pv_cell voc={vdd} isc=10u ton={1m - tshift}
 ccell vcell 0 1u
 
-* controller supply, tied to the cell through an ammeter
+* controller supply and the power switch's cell pin, each tied to the cell through an ammeter
 vctl vcell vdd 0
+vsw vcell vcell_switch 0
 
-* storage held at vsto
+* storage held at vsto, with an ammeter at the controller's storage pin
+vstore_pin vsto_pin vsto 0
 cstore vsto 0 47u
 rstore vsto vstore 10
 vstore vstore 0 {vsto}

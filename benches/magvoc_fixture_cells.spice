@@ -8,4 +8,4 @@ xclock clk clockin vdd 0 sg13g2_inv_1
 * divide-by-8 held high by a kit inverter with its input at VSS
 xdiv8 div8 0 vdd 0 sg13g2_inv_1
 
-xdut vcell vdd vsto 0 clk vref div8 magvoc
+xdut vcell_switch vdd vsto_pin 0 clk vref div8 magvoc

@@ -20,6 +20,7 @@ LIGHT_ON = 1e-3
 SHARE_RATIO = 0.6895
 TARGET_RATIO = 0.7
 COUNT_BITS = 7
+SHORT_TOP = 15
 HOLD_SETTLE = 2e-3
 HOLD_GUARD = 10e-6
 
@@ -34,6 +35,8 @@ KEEP = {
     "setq": "v(xdut.setq)",
     "q": "v(xdut.q)",
     "ictl": "i(vctl)",
+    "iswitch": "i(vsw)",
+    "istore": "i(vstore_pin)",
     "icmph": "i(v.xdut.vmeter_xcmph)",
     "icmpl": "i(v.xdut.vmeter_xcmpl)",
 }
@@ -47,7 +50,8 @@ class StateWatch:
     A flip-flop may change only within a short time after a rising CLK edge or while its reset
     (VD, or ready for the counter) is low, and the window latch only while CMP_H or CMP_L
     asserts. The latch may not sit between the rails for longer than a few microseconds. Across
-    one rising edge the period counter moves on by one or returns to zero.
+    one rising edge the period counter, which counts down, steps down by one, or from zero to
+    the top of the long or the short period.
     """
 
     SETTLE = 20e-6
@@ -157,7 +161,7 @@ class StateWatch:
         return base + first
 
     def count_steps(self, times, high, live, base):
-        """Rows (from base) just after an edge across which the counter did not step by one."""
+        """Rows (from base) just after an edge across which the counter did not step down."""
         if len(self.counter) != COUNT_BITS:
             return []
         ready = self.columns.index("v(xdut.xseq.ready)") if "ready" in self.flops else 1
@@ -173,7 +177,8 @@ class StateWatch:
                 continue
             row = base + index - 1
             if self.settled is not None and count[index] != self.settled[0]:
-                allowed = ((self.settled[0] + 1) % (1 << COUNT_BITS), 0)
+                allowed = ((self.settled[0] - 1) % (1 << COUNT_BITS),
+                           SHORT_TOP if self.settled[0] == 0 else -1)
                 if count[index] not in allowed:
                     broken.append(self.settled[1] + 1 - base)
             self.settled = (int(count[index]), row)
@@ -215,6 +220,34 @@ def events(wave):
     return release[0], samples
 
 
+def held_error(wave, voc, releases, mc_fall):
+    """Error of VH against 0.6895 V_OC, in percent, at the first release of CMP_H after MC
+    falls, where the cell has come down from V_OC into the window."""
+    held = figures.value_at(wave["time"], wave["vh"], figures.first_after(releases, mc_fall))
+    return 100 * (held / (SHARE_RATIO * voc) - 1)
+
+
+def worst_held_error(wave, voc, releases, samples):
+    """The error of VH (percent) farthest from zero over every release of CMP_H that follows
+    a sample, from MC falling to the next P1."""
+    time = wave["time"]
+    half = 0.5 * wave["vdd"]
+    mc_falls = figures.crossings(time, wave["mc"], half, rising=False)
+    p1_rises = figures.crossings(time, wave["p1"], half, rising=True)
+    releases = np.asarray(releases, dtype=float)
+    read = []
+    for sample in samples:
+        mc_fall = figures.first_after(mc_falls, sample)
+        later = p1_rises[p1_rises > mc_fall]
+        until = later[0] if later.size else time[-1]
+        read.append(releases[(releases > mc_fall) & (releases < until)])
+    read = np.concatenate(read) if read else np.empty(0)
+    if read.size == 0:
+        raise figures.FigureError("no release of CMP_H after a sample")
+    errors = 100 * (np.interp(read, time, wave["vh"]) / (SHARE_RATIO * voc) - 1)
+    return float(errors[np.argmax(np.abs(errors))])
+
+
 def measure_system(wave, voc):
     """Figures of two divide-by-8 periods after the first sample, as (name, value) pairs."""
     time = wave["time"]
@@ -233,12 +266,16 @@ def measure_system(wave, voc):
     mean_cell = figures.mean_where(time, wave["vcell"], outside_mc, first, end)
     result = [("vcell_err_pct", 100 * (mean_cell / (TARGET_RATIO * voc) - 1))]
 
-    result.append(("ictl_na", 1e9 * figures.mean(time, wave["ictl"], second, third)))
+    # the controller's own draw is what leaves the cell node and does not reach the storage
+    drawn = wave["ictl"] + wave["iswitch"] - wave["istore"]
+    result.append(("ictl_na", 1e9 * figures.mean(time, drawn, second, third)))
+    result.append(("ivdd_na", 1e9 * figures.mean(time, wave["ictl"], second, third)))
     comparators = wave["icmph"] + wave["icmpl"]
     result.append(("comparators_na", 1e9 * figures.mean(time, comparators, second, third)))
 
-    held = figures.value_at(time, wave["vh"], mc_fall[0] + 5e-3)
-    result.append(("first_vh_err_pct", 100 * (held / (SHARE_RATIO * voc) - 1)))
+    releases = figures.crossings(time, wave["setq"], half, rising=False)
+    result.append(("first_vh_err_pct", held_error(wave, voc, releases, mc_fall[0])))
+    result.append(("vh_err_pct", worst_held_error(wave, voc, releases, samples)))
 
     # the first period after a reset holds ten of its sixteen clocks in MC, so the first
     # gap is eleven clocks and only the second is a full period
@@ -247,7 +284,6 @@ def measure_system(wave, voc):
     result.append(("p1p2_gap_us", 1e6 * (p2_rise - first)))
     result.append(("mc_after_p2_us", 1e6 * (mc_fall[0] - p2_rise)))
 
-    releases = figures.crossings(time, wave["setq"], half, rising=False)
     for fall in mc_fall[1:]:
         result.append(("fall_ms", 1e3 * (figures.first_after(releases, fall) - fall)))
 
@@ -259,11 +295,10 @@ def measure_system(wave, voc):
     # CMP_H instead, where the cell is at the same point of the window each time.
     p1_rises = figures.crossings(time, wave["p1"], half, rising=True)
     p2_rises = figures.crossings(time, wave["p2"], half, rising=True)
-    setq_falls = figures.crossings(time, wave["setq"], half, rising=False)
     for sample in (first, second):
         held_from = figures.first_after(p2_rises, sample) + HOLD_SETTLE
         held_to = figures.first_after(p1_rises, held_from) - HOLD_GUARD
-        slope, error = figures.drift(time, wave["vh"], setq_falls, held_from, held_to)
+        slope, error = figures.drift(time, wave["vh"], releases, held_from, held_to)
         result.append(("vh_droop_mv", 1e3 * slope * (held_to - held_from)))
         result.append(("vh_leak_fa", 1e15 * HELD_CAPACITANCE * slope))
         result.append(("vh_leak_error_fa", 1e15 * HELD_CAPACITANCE * error))
@@ -281,10 +316,10 @@ def measure_startup(wave, voc):
         raise figures.FigureError("no sample in the run")
     mc_fall = figures.first_after(figures.crossings(time, wave["mc"], half, rising=False),
                                   samples[0])
-    held = figures.value_at(time, wave["vh"], mc_fall + 5e-3)
+    releases = figures.crossings(time, wave["setq"], half, rising=False)
     return [
         ("first_sample_periods", (samples[0] - LIGHT_ON) / PERIOD),
-        ("first_vh_err_pct", 100 * (held / (SHARE_RATIO * voc) - 1)),
+        ("first_vh_err_pct", held_error(wave, voc, releases, mc_fall)),
     ]
 
 
@@ -319,6 +354,7 @@ def main(argv):
 
     tstop = 1.05 if bench == "system" else 0.75
     settings = restart.Settings(tstop=tstop, ammeters=COMPARATORS,
+                                initial_ic={"v(vsto)": "{vsto}", "v(vsto_pin)": "{vsto}"},
                                 edges=tuple(clock_edges(tstop)),
                                 keep_states=bool(os.environ.get("MAGVOC_KEEP_STATES")))
     flops = sequencer_flops(Path(__file__).resolve().parent.parent / "build/rtl/sequencer.spice")

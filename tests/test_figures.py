@@ -178,11 +178,27 @@ def whole_run():
                   + trips, 0.75)
     ictl = np.where(time < SAMPLES[1], 50e-9, 150e-9)
     ictl = np.where(time >= SAMPLES[2], 50e-9, ictl)
+    # SW2 takes 2 uA from the cell pin while tracking, of which all but 60 nA reaches the storage
+    tracking_span = (time >= SAMPLES[1]) & (time < SAMPLES[2])
+    iswitch = np.where(tracking_span, 2000e-9, 0.0)
+    istore = np.where(tracking_span, 1940e-9, 0.0)
     icmph = np.full_like(time, 10e-9)
     icmpl = np.where((time >= SAMPLES[1]) & (time < SAMPLES[2]), 20e-9, 5e-9)
     return {"time": time, "vdd": vdd, "vcell": vcell, "vh": vh, "mc": mc, "p1": p1, "p2": p2,
             "vd": vd, "setq": setq, "q": np.zeros_like(time), "ictl": ictl,
-            "icmph": icmph, "icmpl": icmpl}
+            "iswitch": iswitch, "istore": istore, "icmph": icmph, "icmpl": icmpl}
+
+
+def trip_releases():
+    """Releases of CMP_H in whole_run() after the first and after the second sample."""
+    mc_falls = [sample + GAP + MC_DELAY for sample in SAMPLES]
+    return [[start + 3e-3 for start in np.arange(fall + 12e-3, fall + 0.215, 8e-3)]
+            for fall in mc_falls[:2]]
+
+
+def bump(time, at, size):
+    """A relative step of VH of size, 1 ms wide, centred on at."""
+    return 1 + size * (np.abs(time - at) < 0.5e-3)
 
 
 class SystemFigures(unittest.TestCase):
@@ -193,12 +209,54 @@ class SystemFigures(unittest.TestCase):
     def test_known_answer(self):
         got = dict(system.measure_system(self.wave, VOC))
         self.assertAlmostEqual(got["vcell_err_pct"], 1.0, delta=0.02)
-        self.assertAlmostEqual(got["ictl_na"], 150.0, delta=0.5)
+        self.assertAlmostEqual(got["ictl_na"], 210.0, delta=0.5)
+        self.assertAlmostEqual(got["ivdd_na"], 150.0, delta=0.5)
         self.assertAlmostEqual(got["first_vh_err_pct"], -0.5, delta=0.01)
+        self.assertAlmostEqual(got["vh_err_pct"], -0.566, delta=0.01)
         self.assertAlmostEqual(got["p1p2_gap_us"], GAP * 1e6, delta=0.2)
         self.assertAlmostEqual(got["mc_after_p2_us"], MC_DELAY * 1e6, delta=0.2)
         self.assertAlmostEqual(got["vcell_min_v"], 0.65, delta=1e-6)
         self.assertEqual(got["vd_falls"], 1)
+
+    def test_first_held_value_waits_for_the_window(self):
+        # VH reads 1% high until the cell reaches the window, 12 ms after MC falls
+        time = self.wave["time"]
+        mc_fall = SAMPLES[0] + GAP + MC_DELAY
+        self.wave["vh"] = self.wave["vh"] * np.where(
+            (time > SAMPLES[0]) & (time < mc_fall + 10e-3), 1.01, 1.0)
+        got = dict(system.measure_system(self.wave, VOC))
+        self.assertAlmostEqual(got["first_vh_err_pct"], -0.5, delta=0.01)
+
+    def test_worst_held_error_either_order(self):
+        after_first, after_second = trip_releases()
+        time = self.wave["time"]
+        base = self.wave["vh"].copy()
+        cases = (((-0.009, 0.015), after_first[3]), ((0.015, -0.009), after_second[-2]),
+                 ((0.025, -0.009), after_first[3]))
+        for (first, second), worst in cases:
+            self.wave["vh"] = base * bump(time, after_first[3], first) \
+                * bump(time, after_second[-2], second)
+            size = first if worst == after_first[3] else second
+            expected = 100 * (np.interp(worst, time, base) * (1 + size) / (0.6895 * VOC) - 1)
+            got = dict(system.measure_system(self.wave, VOC))
+            self.assertAlmostEqual(got["vh_err_pct"], expected, delta=0.005)
+            self.assertGreater(abs(expected), 1.3)
+
+    def test_held_error_of_the_third_sample(self):
+        # the release after the third sample is read too
+        release = SAMPLES[2] + GAP + MC_DELAY + 6e-3
+        self.wave["vh"] = self.wave["vh"] * bump(self.wave["time"], release, 0.02)
+        got = dict(system.measure_system(self.wave, VOC))
+        self.assertAlmostEqual(got["vh_err_pct"], 1.49, delta=0.02)
+
+    def test_held_error_needs_releases(self):
+        with self.assertRaises(figures.FigureError):
+            system.worst_held_error(self.wave, VOC, [], SAMPLES)
+
+    def test_controller_current_sign_of_storage(self):
+        self.wave["istore"] = -self.wave["istore"]
+        got = dict(system.measure_system(self.wave, VOC))
+        self.assertAlmostEqual(got["ictl_na"], 4090.0, delta=1.0)
 
     def test_comparators_current(self):
         got = dict(system.measure_system(self.wave, VOC))
@@ -452,7 +510,8 @@ class Watch(unittest.TestCase):
 
 
 class CounterWatch(unittest.TestCase):
-    """The counter rule of the watch: one step, or back to zero, across each rising edge."""
+    """The counter rule of the watch: one step down, or from zero to the top, across each
+    rising edge."""
 
     EDGES = [0.020, 0.040, 0.060]
     FLOPS = ["ready"] + [f"count_{bit}" for bit in range(7)]
@@ -474,34 +533,37 @@ class CounterWatch(unittest.TestCase):
                 rows[row, 6 + bit] = 0.75 * ((counts[step] >> bit) & 1)
         return rows
 
-    def test_counts_up(self):
-        self.assertIsNone(self.watch.scan(self.times, self.record([8, 9, 10, 11])))
+    def test_counts_down(self):
+        self.assertIsNone(self.watch.scan(self.times, self.record([11, 10, 9, 8])))
 
-    def test_wraps_to_zero(self):
-        self.assertIsNone(self.watch.scan(self.times, self.record([126, 127, 0, 1])))
+    def test_wraps_to_the_top(self):
+        self.assertIsNone(self.watch.scan(self.times, self.record([1, 0, 127, 126])))
 
-    def test_short_period_to_zero(self):
-        self.assertIsNone(self.watch.scan(self.times, self.record([14, 15, 0, 1])))
+    def test_short_period_wraps(self):
+        self.assertIsNone(self.watch.scan(self.times, self.record([1, 0, 15, 14])))
+
+    def test_short_top_only_from_zero(self):
+        self.assertEqual(self.watch.scan(self.times, self.record([3, 2, 15, 14])), 4)
 
     def test_skip_caught_before_its_edge(self):
-        # 8 to 11 at the second edge: restart from the last settled row before it
-        self.assertEqual(self.watch.scan(self.times, self.record([7, 8, 11, 12])), 4)
+        # 11 to 8 at the second edge: restart from the last settled row before it
+        self.assertEqual(self.watch.scan(self.times, self.record([13, 12, 9, 8])), 4)
         self.assertEqual(self.watch.reason, "counter")
 
     def test_bit_kept_caught(self):
-        self.assertEqual(self.watch.scan(self.times, self.record([1, 3, 4, 5])), 1)
+        self.assertEqual(self.watch.scan(self.times, self.record([6, 4, 3, 2])), 1)
 
-    def test_step_back_caught(self):
-        self.assertEqual(self.watch.scan(self.times, self.record([5, 6, 5, 6])), 4)
+    def test_step_up_caught(self):
+        self.assertEqual(self.watch.scan(self.times, self.record([6, 5, 6, 5])), 4)
 
     def test_first_of_two_caught(self):
-        self.assertEqual(self.watch.scan(self.times, self.record([3, 5, 7, 8])), 1)
+        self.assertEqual(self.watch.scan(self.times, self.record([8, 6, 4, 3])), 1)
 
     def test_reset_not_judged(self):
         self.assertIsNone(self.watch.scan(self.times, self.record([40, 41, 3, 4], vd=0.0)))
 
     def test_across_calls(self):
-        rows = self.record([7, 8, 11, 12])
+        rows = self.record([13, 12, 9, 8])
         self.assertIsNone(self.watch.scan(self.times[:4], rows[:4]))
         self.assertEqual(self.watch.scan(self.times[4:], rows[4:]), 4)
 
