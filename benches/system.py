@@ -20,7 +20,6 @@ LIGHT_ON = 1e-3
 SHARE_RATIO = 0.6895
 TARGET_RATIO = 0.7
 COUNT_BITS = 7
-SHORT_TOP = 15
 HOLD_SETTLE = 2e-3
 HOLD_GUARD = 10e-6
 
@@ -50,8 +49,7 @@ class StateWatch:
     A flip-flop may change only within a short time after a rising CLK edge or while its reset
     (VD, or ready for the counter) is low, and the window latch only while CMP_H or CMP_L
     asserts. The latch may not sit between the rails for longer than a few microseconds. Across
-    one rising edge the period counter, which counts down, steps down by one, or from zero to
-    the top of the long or the short period.
+    one rising edge the period counter moves on by one or returns to zero.
     """
 
     SETTLE = 20e-6
@@ -161,7 +159,7 @@ class StateWatch:
         return base + first
 
     def count_steps(self, times, high, live, base):
-        """Rows (from base) just after an edge across which the counter did not step down."""
+        """Rows (from base) just after an edge across which the counter did not step by one."""
         if len(self.counter) != COUNT_BITS:
             return []
         ready = self.columns.index("v(xdut.xseq.ready)") if "ready" in self.flops else 1
@@ -177,8 +175,7 @@ class StateWatch:
                 continue
             row = base + index - 1
             if self.settled is not None and count[index] != self.settled[0]:
-                allowed = ((self.settled[0] - 1) % (1 << COUNT_BITS),
-                           SHORT_TOP if self.settled[0] == 0 else -1)
+                allowed = ((self.settled[0] + 1) % (1 << COUNT_BITS), 0)
                 if count[index] not in allowed:
                     broken.append(self.settled[1] + 1 - base)
             self.settled = (int(count[index]), row)

@@ -43,10 +43,10 @@ module sequencer (
         div8_sync <= div8;
 
     // Period counter
-    // count runs down from 0 to 127 (15 with div8) and on to 1, one stage clocked by the rise of
-    // the stage below. The upper three stages are held at zero in the short period. When div8
-    // is dropped, they leave reset one flip-flop delay after the count 0 edge, and the rise of
-    // count[3] reaches them four flip-flop delays after it.
+    // count runs up to 127 (15 with div8), one stage clocked by the fall of the stage below, so
+    // that it holds few ones, and leaks least, through the open-load clocks. The upper three
+    // stages are held at zero in the short period. div8 is taken at the 0 to 1 step, which
+    // never reaches them.
     logic [6:0] count;
     logic       upper_ready;
     logic       short_period;
@@ -61,7 +61,7 @@ module sequencer (
     end
 
     for (genvar stage = 1; stage < 4; stage++) begin : lower
-        always_ff @(posedge count[stage - 1] or negedge ready) begin
+        always_ff @(negedge count[stage - 1] or negedge ready) begin
             if (!ready)
                 count[stage] <= 1'b0;
             else
@@ -70,7 +70,7 @@ module sequencer (
     end
 
     for (genvar stage = 4; stage < 7; stage++) begin : upper
-        always_ff @(posedge count[stage - 1] or negedge upper_ready) begin
+        always_ff @(negedge count[stage - 1] or negedge upper_ready) begin
             if (!upper_ready)
                 count[stage] <= 1'b0;
             else
@@ -79,18 +79,19 @@ module sequencer (
     end
 
     // Decode of the settled count
-    // While mc is high the count is within the first sixteen clocks of the period, where its low
-    // four bits alone tell the clock: 13 before the fifth clock and 8 before the tenth.
+    // While mc is high the count is within the first ten clocks of the period, where its low
+    // four bits alone tell the clock: 0 at the start, 3 before the fifth clock and 8 before the
+    // tenth.
     logic at_zero;
-    logic at_one;
+    logic at_last;
     logic later_period;
     logic before_p1;
     logic idle;
     logic p1_reg;
 
-    assign at_zero   = count == 7'd0;
-    assign at_one    = count == 7'd1;
-    assign before_p1 = count[3:0] == (later_period ? 4'd13 : 4'd8);
+    assign at_zero   = !idle && count[3:0] == 4'd0;
+    assign at_last   = (count[3:0] == 4'd15) && (short_period || count[6:4] == 3'd7);
+    assign before_p1 = count[3:0] == (later_period ? 4'd3 : 4'd8);
 
     always_ff @(posedge clk or negedge ready) begin
         if (!ready) begin
@@ -103,7 +104,7 @@ module sequencer (
                 short_period <= div8_sync;
             if (p1_reg)
                 later_period <= 1'b1;
-            idle   <= ~at_one & (idle | p1_reg);
+            idle   <= ~at_last & (idle | p1_reg);
             p1_reg <= ~idle & before_p1;
         end
     end

@@ -510,8 +510,7 @@ class Watch(unittest.TestCase):
 
 
 class CounterWatch(unittest.TestCase):
-    """The counter rule of the watch: one step down, or from zero to the top, across each
-    rising edge."""
+    """The counter rule of the watch: one step, or back to zero, across each rising edge."""
 
     EDGES = [0.020, 0.040, 0.060]
     FLOPS = ["ready"] + [f"count_{bit}" for bit in range(7)]
@@ -533,37 +532,34 @@ class CounterWatch(unittest.TestCase):
                 rows[row, 6 + bit] = 0.75 * ((counts[step] >> bit) & 1)
         return rows
 
-    def test_counts_down(self):
-        self.assertIsNone(self.watch.scan(self.times, self.record([11, 10, 9, 8])))
+    def test_counts_up(self):
+        self.assertIsNone(self.watch.scan(self.times, self.record([8, 9, 10, 11])))
 
-    def test_wraps_to_the_top(self):
-        self.assertIsNone(self.watch.scan(self.times, self.record([1, 0, 127, 126])))
+    def test_wraps_to_zero(self):
+        self.assertIsNone(self.watch.scan(self.times, self.record([126, 127, 0, 1])))
 
-    def test_short_period_wraps(self):
-        self.assertIsNone(self.watch.scan(self.times, self.record([1, 0, 15, 14])))
-
-    def test_short_top_only_from_zero(self):
-        self.assertEqual(self.watch.scan(self.times, self.record([3, 2, 15, 14])), 4)
+    def test_short_period_to_zero(self):
+        self.assertIsNone(self.watch.scan(self.times, self.record([14, 15, 0, 1])))
 
     def test_skip_caught_before_its_edge(self):
-        # 11 to 8 at the second edge: restart from the last settled row before it
-        self.assertEqual(self.watch.scan(self.times, self.record([13, 12, 9, 8])), 4)
+        # 8 to 11 at the second edge: restart from the last settled row before it
+        self.assertEqual(self.watch.scan(self.times, self.record([7, 8, 11, 12])), 4)
         self.assertEqual(self.watch.reason, "counter")
 
     def test_bit_kept_caught(self):
-        self.assertEqual(self.watch.scan(self.times, self.record([6, 4, 3, 2])), 1)
+        self.assertEqual(self.watch.scan(self.times, self.record([1, 3, 4, 5])), 1)
 
-    def test_step_up_caught(self):
-        self.assertEqual(self.watch.scan(self.times, self.record([6, 5, 6, 5])), 4)
+    def test_step_back_caught(self):
+        self.assertEqual(self.watch.scan(self.times, self.record([5, 6, 5, 6])), 4)
 
     def test_first_of_two_caught(self):
-        self.assertEqual(self.watch.scan(self.times, self.record([8, 6, 4, 3])), 1)
+        self.assertEqual(self.watch.scan(self.times, self.record([3, 5, 7, 8])), 1)
 
     def test_reset_not_judged(self):
         self.assertIsNone(self.watch.scan(self.times, self.record([40, 41, 3, 4], vd=0.0)))
 
     def test_across_calls(self):
-        rows = self.record([13, 12, 9, 8])
+        rows = self.record([7, 8, 11, 12])
         self.assertIsNone(self.watch.scan(self.times[:4], rows[:4]))
         self.assertEqual(self.watch.scan(self.times[4:], rows[4:]), 4)
 
