@@ -97,6 +97,10 @@ The binding controller current is at tt and 27 C, where the logic draws 10.7 nA 
 | cpu_min | 35.5 | 28.9 |
 
 At fast_hot the held value after the first sample, which follows ten open-load clocks, is
--0.49%, and after each five-clock sample it is -0.85% (second sample) and -0.81% (third). The
-cell has less time to settle towards V_OC against the controller's load in five clocks, so the
-five-clock samples set the worst case. The controller current fell from 421 nA to 370 nA.
+-0.49%, and after each five-clock sample it is -0.85% (second sample) and -0.81% (third). In the
+waveforms the cell stands at 0.9942 V_OC at the end of the first sample and is still rising at
+the five-clock samples, where it reaches only 0.9906 and 0.9911 V_OC. Its shortfall after ten
+clocks is mostly the controller's load, whose 370 nA on the cell's slope of 8 I_SC / V_OC
+(61.5 uA/V at 1.3 V) is about 6 mV. The five-clock samples add about 0.35% of V_OC of settling,
+so they set the worst case, and cutting the load helps both parts. The controller current fell
+from 421 nA to 370 nA.
