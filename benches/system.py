@@ -46,8 +46,8 @@ HELD_CAPACITANCE = 40e-12
 class StateWatch:
     """Catches a Newton solve that lands the logic in a state its inputs cannot explain.
 
-    A flip-flop may change only within a short time after a rising CLK edge or while its reset
-    (VD, or ready for the counter) is low, and the window latch only while CMP_H or CMP_L
+    A flip-flop may change only within a short time after a rising CLK edge or fall while its
+    reset (VD, or ready for the counter) is low, and the window latch only while CMP_H or CMP_L
     asserts. The latch may not sit between the rails for longer than a few microseconds. Across
     one rising edge the period counter moves on by one or returns to zero.
     """
@@ -116,6 +116,12 @@ class StateWatch:
             flops = (others.any(axis=1) | changed[:, ready]) & both_live & ~excused
         else:
             flops = changed[:, 5:].any(axis=1) & both_live & ~excused
+
+        # A reset only clears the flip-flops, so a rise away from a clock edge is wrong even
+        # while VD is low. One long step across the detector's trip has landed the first
+        # synchroniser flip-flop high together with VD.
+        rises = (changed[:, 5:] & high[1:, 5:]).any(axis=1)
+        flops |= rises & both_live & ~self.near_edge(all_times[1:])
         broken.append(np.flatnonzero(flops))
 
         # The latch may settle a little ahead of the comparator that sets or clears it, when a

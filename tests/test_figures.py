@@ -415,6 +415,24 @@ class Watch(unittest.TestCase):
         self.rows[4:, 5] = 0.0
         self.assertIsNone(self.watch.scan(self.times, self.rows))
 
+    def test_flop_rises_in_reset(self):
+        self.rows[:, 1] = 0.0
+        self.rows[4:, 6] = 0.75
+        self.assertEqual(self.watch.scan(self.times, self.rows), 4)
+        self.assertEqual(self.watch.reason, "flip-flop")
+
+    def test_flop_rises_with_vd(self):
+        # ready rises in the step in which VD rises, away from a clock edge
+        self.rows[:4, 1] = 0.0
+        self.rows[:4, 5] = 0.0
+        self.assertEqual(self.watch.scan(self.times, self.rows), 4)
+
+    def test_flop_rises_at_edge_in_reset(self):
+        # the DIV8 synchroniser has no reset and loads at every edge
+        self.rows[:, 1] = 0.0
+        self.rows[3:, 6] = 0.75
+        self.assertIsNone(self.watch.scan(self.times, self.rows))
+
     def test_ready_falls_alone(self):
         self.rows[4:, 5] = 0.0
         self.rows[4:, 6] = 0.0
