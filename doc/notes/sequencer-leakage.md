@@ -51,6 +51,7 @@ supply from 1.3 to 0.5 V in one run (`signoff sim signoff/magvoc.toml sequencer_
 | 42 cells, ripple counter up | fast_hot | 266.4 | 219.4 | 184.5 | 156.2 | 143.6 | 131.8 |
 | 58 cells, synchronous counter | tt | | 8.19 | 5.56 | 4.08 | 3.57 | 3.15 |
 | 39 cells, ripple counter down | tt | 10.69 | 6.56 | 4.49 | 3.33 | 2.93 | 2.60 |
+| 42 cells, ripple counter up | tt | 10.59 | 6.51 | 4.45 | 3.29 | 2.89 | 2.55 |
 
 The 58-cell run at tt stopped at a clock edge at 1.3 V (timestep too small), so that entry is
 missing.
@@ -83,7 +84,7 @@ built. Powering the logic from the storage instead of the cell would take its le
 open cell during the sample entirely, but the storage can sit at 0.3 V, where the kit's cells
 do not run at slow_cold, so that was not tried either.
 
-The binding controller current is at tt and 27 C, where the logic draws 10.7 nA at 1.3 V.
+The binding controller current is at tt and 27 C, where the logic draws 10.6 nA at 1.3 V.
 
 ## Whole circuit with the 42-cell sequencer
 
