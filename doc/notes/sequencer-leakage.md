@@ -88,14 +88,17 @@ The binding controller current is at tt and 27 C, where the logic draws 10.6 nA 
 
 ## Whole circuit with the 42-cell sequencer
 
-| Figure | fast_hot, V_OC 1.3 V | slow_cold, V_OC 0.9 V |
-|---|---|---|
-| ictl_na, from the cell node less the storage's share | 370.2 | 45.7 |
-| ivdd_na, the controller's VDD pin alone | 362.9 | 42.6 |
-| vh_err_pct, worst over the run | -0.850 | -0.034 |
-| first_vh_err_pct | -0.493 | -0.004 |
-| vcell_err_pct | -0.423 | 0.750 |
-| cpu_min | 35.5 | 28.9 |
+These runs are of commit 0272ac9, before the watch change of sequencer-vd-release-step.md, and
+at fast_hot the counter left reset one clock early.
+
+| Figure | fast_hot, V_OC 1.3 V | tt, V_OC 1.3 V | slow_cold, V_OC 0.9 V |
+|---|---|---|---|
+| ictl_na, from the cell node less the storage's share | 370.2 | 81.3 | 45.7 |
+| ivdd_na, the controller's VDD pin alone | 362.9 | 79.2 | 42.6 |
+| vh_err_pct, worst over the run | -0.850 | -0.352 | -0.034 |
+| first_vh_err_pct | -0.493 | -0.044 | -0.004 |
+| vcell_err_pct | -0.423 | 0.359 | 0.750 |
+| cpu_min | 35.5 | 30.7 | 28.9 |
 
 At fast_hot the held value after the first sample, which follows ten open-load clocks, is
 -0.49%, and after each five-clock sample it is -0.85% (second sample) and -0.81% (third). In the
