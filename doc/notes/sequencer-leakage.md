@@ -89,7 +89,7 @@ The binding controller current is at tt and 27 C, where the logic draws 10.6 nA 
 ## Whole circuit with the 42-cell sequencer
 
 These runs are of commit 0272ac9, before the watch change of sequencer-vd-release-step.md. At
-fast_hot the counter left reset one clock early there, at tt it left on time (VD at 62.1 ms,
+fast_hot the counter left reset one clock early, and at tt it left on time (VD at 62.1 ms,
 ready at 0.10 s).
 
 | Figure | fast_hot, V_OC 1.3 V | tt, V_OC 1.3 V | slow_cold, V_OC 0.9 V |
