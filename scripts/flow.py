@@ -8,8 +8,8 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -18,6 +18,7 @@ RTL = ROOT / "rtl" / "sequencer.sv"
 NETLIST = ROOT / "build" / "rtl" / "sequencer.v"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "sequencer"
+CORNERS = ("slow", "fast")
 
 # Floorplan: the power ring needs a core of 100 um or more
 CONFIG = """\
@@ -56,6 +57,28 @@ set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 """
 
+# Slack of the routed design with one corner loaded. With both loaded, OpenSTA gives a divided
+# clock the slow corner's latency up to its divider at the fast corner too.
+CORNER_TIMING = """\
+source $::env(SCRIPTS_DIR)/load.tcl
+load_design 6_final.odb 6_final.sdc
+log_cmd read_spef $::env(RESULTS_DIR)/6_final.spef
+set_propagated_clock [all_clocks]
+puts "Corner check_setup"
+check_setup -verbose
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+"""
+
+# Each OpenROAD run and the whole flow are bounded, because report_checks once hung on a
+# divided clock here
+OPENROAD_WRAPPER = """\
+#!/bin/sh
+exec timeout --foreground -k 10 {seconds} {openroad} "$@"
+"""
+OPENROAD_SECONDS = 300
+FLOW_SECONDS = 900
+
 
 class ReportError(Exception):
     pass
@@ -82,25 +105,75 @@ def route_violations(text):
     return int(value)
 
 
-def worst_slack(text):
-    """Setup and hold worst slack in ns over every corner that the final report loaded."""
-    return (metric(text, "finish__timing__setup__ws"), metric(text, "finish__timing__hold__ws"))
+def check_setup_clean(log, header):
+    """No register without a clock and no generated clock cut off from its source."""
+    if header not in log:
+        raise ReportError(f"no {header} in the log")
+    match = re.search(r"There (?:is|are) (\d+) unclocked register/latch pins?", log)
+    if match:
+        raise ReportError(f"{match.group(1)} register pins have no clock, so their paths are not timed")
+    match = re.search(r"There (?:is|are) (\d+) generated clocks? that (?:is|are) not connected", log)
+    if match:
+        raise ReportError(f"{match.group(1)} generated clocks are not connected to their source")
 
 
-def check_corners(log):
-    """The final report must have read both kit corners, or its slack is one corner's."""
-    for corner in ("slow", "fast"):
-        if not re.search(rf"^read_liberty -corner {corner} \S+$", log, re.M):
-            raise ReportError(f"the final report did not read the {corner} corner")
+def corner_slack(log, corner):
+    """Worst setup and hold slack in ns from a timing run with only the named corner loaded."""
+    read = re.findall(r"^read_liberty -corner (\S+) \S+$", log, re.M)
+    if corner not in read:
+        raise ReportError(f"the {corner} timing run did not read the {corner} corner")
+    others = sorted(set(read) - {corner})
+    if others:
+        raise ReportError(f"the {corner} timing run also read {', '.join(others)}")
+    if not re.search(r"^read_spef \S+$", log, re.M):
+        raise ReportError(f"the {corner} timing run read no parasitics")
+    check_setup_clean(log, "Corner check_setup")
+    slack = []
+    for kind in ("max", "min"):
+        found = re.findall(rf"^worst slack {kind} (\S+)$", log, re.M)
+        if len(found) != 1:
+            raise ReportError(f"'worst slack {kind}' printed {len(found)} times at {corner}")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise ReportError(f"worst {kind} slack at {corner} is not a number: {found[0]}") from None
+        if not math.isfinite(value):
+            raise ReportError(f"worst {kind} slack at {corner} is {found[0]}")
+        slack.append(value)
+    return tuple(slack)
+
+
+def worst(slack):
+    """Worst setup and worst hold slack over the corners, each from its own corner."""
+    if not slack:
+        raise ReportError("no corner was timed")
+    return (min(setup for setup, hold in slack.values()), min(hold for setup, hold in slack.values()))
 
 
 def check_clocked(log):
     """Every register must be clocked, or the slack leaves its paths out (floorplan check_setup)."""
-    if "Floorplan check_setup" not in log:
-        raise ReportError("no check_setup in the floorplan log")
-    match = re.search(r"There (?:is|are) (\d+) unclocked register/latch pins?", log)
-    if match:
-        raise ReportError(f"{match.group(1)} register pins have no clock, so their paths are not timed")
+    check_setup_clean(log, "Floorplan check_setup")
+
+
+def bounded(command, log_path, seconds, what):
+    """Runs a command in its own process group and ends the group when it overruns."""
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT,
+                                   start_new_session=True)
+        try:
+            return process.wait(timeout=seconds)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise SystemExit(f"flow.py: {what} did not end within {seconds} s, see {log_path}")
+
+
+def flow_command(work):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise SystemExit("flow.py: FLOW_HOME is not set")
+    return ["make", "-C", flow_home, f"DESIGN_CONFIG={work / 'config.mk'}", f"WORK_HOME={work}",
+            f"OPENROAD_EXE={work / 'openroad'}"]
 
 
 def run_flow(work, netlist, jobs):
@@ -112,18 +185,28 @@ def run_flow(work, netlist, jobs):
     work.mkdir(parents=True)
     (work / "make_tracks.tcl").write_text(TRACKS)
     (work / "fastroute.tcl").write_text(FASTROUTE)
-    config = work / "config.mk"
-    config.write_text(CONFIG.format(design=DESIGN, platform=PLATFORM, netlist=netlist,
-                                    sdc=ROOT / "scripts" / "flow.sdc", work=work))
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        raise SystemExit("flow.py: FLOW_HOME is not set")
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
-               f"NUM_CORES={jobs}", "finish"]
-    with open(work / "flow.log", "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SystemExit(f"flow.py: the flow failed ({result.returncode}), see {work / 'flow.log'}")
+    (work / "corner_timing.tcl").write_text(CORNER_TIMING)
+    openroad = shutil.which("openroad")
+    if openroad is None:
+        raise SystemExit("flow.py: no openroad on PATH")
+    wrapper = work / "openroad"
+    wrapper.write_text(OPENROAD_WRAPPER.format(seconds=OPENROAD_SECONDS, openroad=openroad))
+    wrapper.chmod(0o755)
+    (work / "config.mk").write_text(CONFIG.format(design=DESIGN, platform=PLATFORM, netlist=netlist,
+                                                  sdc=ROOT / "scripts" / "flow.sdc", work=work))
+
+    command = [*flow_command(work), f"NUM_CORES={jobs}", "finish"]
+    code = bounded(command, work / "flow.log", FLOW_SECONDS, "the flow")
+    if code != 0:
+        raise SystemExit(f"flow.py: the flow failed ({code}), see {work / 'flow.log'}")
+
+    for corner in CORNERS:
+        log = work / f"timing_{corner}.log"
+        command = [*flow_command(work), f"NUM_CORES={jobs}", f"CORNERS={corner}",
+                   f"RUN_SCRIPT={work / 'corner_timing.tcl'}", f"RUN_LOG_NAME_STEM=timing_{corner}", "run"]
+        code = bounded(command, log, OPENROAD_SECONDS + 30, f"the {corner} timing run")
+        if code != 0:
+            raise SystemExit(f"flow.py: the {corner} timing run failed ({code}), see {log}")
 
 
 def main():
@@ -154,13 +237,17 @@ def main():
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     try:
         check_clocked((logs / "2_1_floorplan.log").read_text())
-        check_corners((logs / "6_report.log").read_text())
-        setup, hold = worst_slack((logs / "6_report.json").read_text())
         violations = route_violations((logs / "5_2_route.json").read_text())
+        slack = {corner: corner_slack((work / f"timing_{corner}.log").read_text(), corner)
+                 for corner in CORNERS}
+        setup, hold = worst(slack)
     except (OSError, ReportError) as error:
         raise SystemExit(f"flow.py: {error}")
 
     print(f"route_violations = {violations}")
+    for corner in CORNERS:
+        print(f"setup_slack_{corner}_ns = {slack[corner][0]:.4f}")
+        print(f"hold_slack_{corner}_ns = {slack[corner][1]:.4f}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     if not args.reuse:
