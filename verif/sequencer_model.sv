@@ -1,8 +1,6 @@
 // Reference model of the sequencer at its ports, clock by clock
 
-module sequencer_model #(
-    parameter int DIV8_FLIPFLOPS = 2
-) (
+module sequencer_model (
     input  logic clk,
     input  logic div8,
     input  logic vd,
@@ -18,12 +16,11 @@ module sequencer_model #(
 
     logic released;
     logic div8_seen;
-    logic div8_taken;
     logic first;
     int   length;
     int   open_clocks;
 
-    // VD and DIV8, two flip-flops each
+    // VD through two flip-flops
     always_ff @(posedge clk or negedge vd)
         if (!vd) begin
             released <= 1'b0;
@@ -33,12 +30,12 @@ module sequencer_model #(
             ready    <= released;
         end
 
-    always_ff @(posedge clk) begin
-        div8_seen  <= div8;
-        div8_taken <= div8_seen;
-    end
+    // DIV8 through one flip-flop, and the period length loaded from it as clock 0 ends, two
+    // flip-flops in all
+    always_ff @(posedge clk)
+        div8_seen <= div8;
 
-    // Period: DIV8 is read as clock 0 ends, and the first period after reset opens for ten clocks
+    // Period: the first after reset opens for ten clocks
     always_ff @(posedge clk or negedge vd)
         if (!vd) begin
             clock  <= 0;
@@ -46,7 +43,7 @@ module sequencer_model #(
             first  <= 1'b1;
         end else if (ready) begin
             if (clock == 0)
-                length <= (DIV8_FLIPFLOPS == 1 ? div8_seen : div8_taken) ? 16 : 128;
+                length <= div8_seen ? 16 : 128;
             if (clock == length - 1) begin
                 clock <= 0;
                 first <= 1'b0;

@@ -28,32 +28,25 @@ module sequencer_tb;
         .mc(mc), .p1(p1), .p2(p2), .run(run), .on(on)
     );
 
-    // Reference models
-    // They differ only in the flip-flops that DIV8 passes before count 0 reads it. Both keep it
-    // synchronised by two flip-flops, counting the one loaded at count 0, so a new DIV8 takes
-    // effect at the next count 0 or the one after. The DUT must follow one model throughout.
-    wire [4:0] two_stages;
-    wire [4:0] one_stage;
+    wire [4:0] expected;
 
-    sequencer_model #(.DIV8_FLIPFLOPS(2)) model (
+    sequencer_model model (
         .clk(clk), .div8(div8), .vd(vd), .q(q),
-        .mc(two_stages[4]), .p1(two_stages[3]), .p2(two_stages[2]), .run(two_stages[1]),
-        .on(two_stages[0]), .clock(clock), .ready(ready)
-    );
-
-    sequencer_model #(.DIV8_FLIPFLOPS(1)) model_one_stage (
-        .clk(clk), .div8(div8), .vd(vd), .q(q),
-        .mc(one_stage[4]), .p1(one_stage[3]), .p2(one_stage[2]), .run(one_stage[1]),
-        .on(one_stage[0]), .clock(), .ready()
+        .mc(expected[4]), .p1(expected[3]), .p2(expected[2]), .run(expected[1]),
+        .on(expected[0]), .clock(clock), .ready(ready)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
     // Reporting
-    task automatic fail(input string message);
-        failures++;
+    task automatic show(input string message);
         if (failures <= 30)
             $display("FAIL at %0.3f ms: %s", $realtime / 1000.0, message);
+    endtask
+
+    task automatic fail(input string message);
+        failures++;
+        show(message);
     endtask
 
     task automatic check(input logic condition, input string message);
@@ -62,12 +55,7 @@ module sequencer_tb;
             fail(message);
     endtask
 
-    // Outputs against both models, at the end of every clock and after every input change
-    int    two_stage_misses = 0;
-    int    one_stage_misses = 0;
-    string two_stage_first = "";
-    string one_stage_first = "";
-
+    // Outputs against the model, at the end of every clock and after every input change
     function automatic string outputs_text(input logic [4:0] value);
         return $sformatf("mc %b p1 %b p2 %b run %b on %b",
                          value[4], value[3], value[2], value[1], value[0]);
@@ -77,18 +65,12 @@ module sequencer_tb;
         logic [4:0] outputs;
         outputs = {mc, p1, p2, run, on};
         checks += 5;
-        for (int index = 0; index < 5; index++) begin
-            if (outputs[index] !== two_stages[index])
-                two_stage_misses++;
-            if (outputs[index] !== one_stage[index])
-                one_stage_misses++;
+        if (outputs !== expected) begin
+            for (int index = 0; index < 5; index++)
+                if (outputs[index] !== expected[index])
+                    failures++;
+            show($sformatf("%s: %s, model %s", where, outputs_text(outputs), outputs_text(expected)));
         end
-        if (outputs !== two_stages && two_stage_first == "")
-            two_stage_first = $sformatf("at %0.3f ms, %s: %s, model %s", $realtime / 1000.0, where,
-                                        outputs_text(outputs), outputs_text(two_stages));
-        if (outputs !== one_stage && one_stage_first == "")
-            one_stage_first = $sformatf("at %0.3f ms, %s: %s, model %s", $realtime / 1000.0, where,
-                                        outputs_text(outputs), outputs_text(one_stage));
     endtask
 
     logic p1_before_edge = 1'b0;
@@ -103,21 +85,6 @@ module sequencer_tb;
         #(SETTLE);
         compare("input change");
     end
-
-    task automatic judge_models();
-        int misses;
-        misses = two_stage_misses < one_stage_misses ? two_stage_misses : one_stage_misses;
-        if (misses == 0)
-            $display("outputs follow the model with DIV8 through %0d flip-flop(s) before count 0",
-                     two_stage_misses == 0 ? 2 : 1);
-        else begin
-            $display("FAIL: %0d outputs differ from the model with DIV8 through two flip-flops, first %s",
-                     two_stage_misses, two_stage_first);
-            $display("FAIL: %0d outputs differ from the model with DIV8 through one flip-flop, first %s",
-                     one_stage_misses, one_stage_first);
-        end
-        failures += misses;
-    endtask
 
     // RUN never high while P2 is low, and P1 never high with P2, at every change
     always @(run or p2)
@@ -326,7 +293,6 @@ module sequencer_tb;
             endcase
         end
 
-        judge_models();
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
         $finish;
