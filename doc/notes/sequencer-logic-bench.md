@@ -18,10 +18,12 @@ cell models, then the reset test, and prints the sum of both runs.
 | P1 falls, P2 rises, MC falls and RUN rises, in that order, at the sampling edge | every sample |
 | First sample twelve clock ends after the release of VD, later ones in the fifth clock of MC | every sample |
 
-The model reads DIV8 at count 0. The current RTL passes DIV8 through two flip-flops ahead of that
-read, but an implementation that counts the count-0 register as the second stage reads it one
-clock later. Both keep DIV8 synchronised, so the testbench runs two models that differ only in
-this and requires the DUT to follow one of them throughout. It prints which one.
+The model passes DIV8 through one flip-flop and loads the period length from it as clock 0 ends,
+two flip-flops in all, as the ripple sequencer does (div8_sync, then short_period at count 0). A
+design with one stage more or less takes a DIV8 that changes next to count 0 one period early or
+late, and fails. On the RTL alone, scratch copies of the ripple sequencer gave 8,081 failures
+with div8_sync removed and 2,649 with a third flip-flop added. The counter that the ripple one
+replaces, with two synchroniser flip-flops ahead of the count-0 load, gives the same 2,649.
 
 ## Stimulus
 
@@ -55,29 +57,47 @@ HOLD_SLACK_MARGIN 0.05 ns, and tracks on the cells' grid. The constraints (scrip
 | Exception | Reason |
 |---|---|
 | P2 input of the gate driving P1 disabled | breaks the ordering loop, which is kept on purpose |
-| false paths from DIV8 and VD | both are synchronised by two flip-flops |
+| false paths from DIV8 and VD | both are synchronised before they reach the logic |
 | 1000 ns from Q to ON | Q comes from the window latch, with no relation to CLK |
+| a clock divided by 2 on the CLK pin of every ripple stage | the stage is clocked by the stage below, not by CLK |
+| no removal check from ready and short_period to those stages | both change only at edges that clock no stage above bit 0 |
 
-The script reads the routing violations and the worst setup and hold slack from the flow's
-metrics, and fails when a metric is missing or is no number, when the final report did not read
-both corners, or when check_setup reports a register with no clock.
+The SDC finds the ripple stages by tracing each register's clock back to an inverter of another
+register's Q, and stops with an error on a stage that does not toggle. The clocks are named by
+their ratio to CLK (clk_div2 up to clk_div64). doc/notes/sequencer-ripple-clocks.md tells why they
+sit on the CLK pins.
+
+After the flow, the script times the routed design with its extracted parasitics twice more, once
+with only the slow corner loaded and once with only the fast one, because a session with both
+corners gives a divided clock the slow corner's latency at the fast corner too. It prints both
+corners' slack and the worst of each. It reads the routing violations from the flow's metrics,
+and fails when a figure is missing or is no number, when a timing run read another corner or no
+parasitics, or when check_setup reports a register with no clock or a generated clock cut off
+from its source. Every OpenROAD run is limited to 300 s and the whole flow to 900 s, because
+report_checks once hung on a divided clock here, and an overrun fails the bench.
 
 ## Results
 
-Run on the current RTL (58 cells):
+Run on the ripple sequencer (42 cells, 14 flip-flops), with `signoff run build/check/logic.toml
+--only spec,faults -j 2`, a scratch configuration holding the six logic and flow rows of the
+specification, both benches and the fault:
 
 | Figure | Value |
 |---|---|
 | logic.failures (RTL and netlist) | 0 |
-| logic.checks | 2,680,124 |
+| logic.checks | 2,677,096 |
 | logic.reset_unknowns | 0 |
 | flow.route_violations | 0 |
-| flow.setup_slack_ns | 999.62 (the Q to ON bound) |
-| flow.hold_slack_ns | 0.117 |
-| flow wall and CPU time | 45 s and 55 CPU-s on two threads |
+| flow.setup_slack_ns | 999.61 at the slow corner (the Q to ON bound) |
+| flow.hold_slack_ns | 0.123 at the fast corner (0.291 at the slow one) |
+| flow wall and CPU time | 57 s and 66 CPU-s on two threads |
 
-The planted fault run_before_p2 (RUN taken from the MC register) gives 10,964 failures, all from
-the order checks: RUN rises at the clock edge while P2 is still low.
+The counter that it replaces (58 cells) went through the same flow with no routing violations, 999.62 ns
+of setup slack and 0.117 ns of hold slack.
+
+The planted fault run_before_p2 makes the gate that drives MC read idle on both inputs, so MC and
+RUN no longer wait for P2. It gives 8,217 failures (2,739 on the RTL and 5,478 on the netlist),
+all from the order checks.
 
 ## Limits
 
@@ -85,8 +105,3 @@ The simulations have no delays, so an ordering gate that is bypassed shows only 
 happens to evaluate the gates out of order. RUN taken ahead of P2 is caught, but P2 taken from the
 P1 register alone (so that P1 and P2 overlap by a gate delay) passes here. The transistor-level
 benches print the P1-to-P2 gap.
-
-A ripple counter clocks its stages from flip-flop outputs, which the constraints do not declare
-as clocks, so the flow script stops on the unclocked registers. A generated clock on a divider
-stage's output made OpenSTA's report_checks hang in a test run here, so such a counter needs its
-clocks defined on a gate after each stage.
