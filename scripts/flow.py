@@ -112,7 +112,7 @@ def check_setup_clean(log, header):
     match = re.search(r"There (?:is|are) (\d+) unclocked register/latch pins?", log)
     if match:
         raise ReportError(f"{match.group(1)} register pins have no clock, so their paths are not timed")
-    match = re.search(r"There (?:is|are) (\d+) generated clocks? that (?:is|are) not connected", log)
+    match = re.search(r"There (?:is|are) (\d+) generated clocks? not connected", log)
     if match:
         raise ReportError(f"{match.group(1)} generated clocks are not connected to their source")
 

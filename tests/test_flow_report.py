@@ -75,8 +75,8 @@ def test_every_register_clocked():
 
 @pytest.mark.parametrize("line", ["Warning: There are 6 unclocked register/latch pins.",
                                   "Warning: There is 1 unclocked register/latch pin.",
-                                  "Warning: There are 2 generated clocks that are not connected to a clock source.",
-                                  "Warning: There is 1 generated clock that is not connected to a clock source."])
+                                  "Warning: There are 2 generated clocks not connected to a clock source.",
+                                  "Warning: There is 1 generated clock not connected to a clock source."])
 @pytest.mark.parametrize("where", ["floorplan", "corner"])
 def test_unclocked_registers_fail(line, where):
     loop = "Warning: There is 1 combinational loop"
