@@ -15,6 +15,10 @@ on the synthesised netlist and the kit's slow and fast Liberty:
 | the inverter after each stage | ran, but the inverter also feeds the lower stage's D and the decode, so the clock was data launched on its falling edge up to 640 ms into the common period, where OpenSTA's single-precision times step by 16 to 64 ns. Hold slacks of most of a nanosecond came out as exactly 0.00 |
 | the stage's own CLK pin, master the lower stage's CLK pin, -divide_by 2 | runs in under a second. Only rising edges launch data, and every hold check falls at time 0 |
 
+A generated clock that OpenSTA cannot trace back to its source hangs check_setup the same way
+(tried with one on a tie cell's output). It never prints the warning about such clocks, so only
+a time limit stops it.
+
 With the clocks on the CLK pins, the removal checks of the stage resets still failed, by up to
 1.52 ns at the slow corner and 0.65 ns at the fast one (stage 6, before placement). The reset of
 stages 1 to 3 is ready, and the reset of stages 4 to 6 also takes short_period. Each check
