@@ -16,7 +16,7 @@ on the synthesised netlist and the kit's slow and fast Liberty:
 | the stage's own CLK pin, master the lower stage's CLK pin, -divide_by 2 | runs in under a second. Only rising edges launch data, and every hold check falls at time 0 |
 
 A generated clock that OpenSTA cannot trace back to its source hangs check_setup the same way
-(tried with one on a tie cell's output). It never prints the warning about such clocks, so only
+(tried with one on a tie cell's output). Neither trial printed the warning about such clocks, so only
 a time limit stops it.
 
 With the clocks on the CLK pins, the removal checks of the stage resets still failed, by up to
@@ -49,3 +49,8 @@ with only the slow corner loaded and one with only the fast corner, with the ext
 parasitics. Each OpenROAD run is limited to 300 s and the whole flow to 900 s, and an overrun
 fails the bench. On the main branch's counter, which has no ripple stages, the SDC adds no clock
 and the flow still passes.
+
+Two scratch runs of the script confirmed the failures. With the stage clocks left out of a copy
+of the SDC, it stopped on 6 register pins with no clock. With the clocks on each lower stage's Q
+and the limit of a run cut to 20 s, the floorplan's OpenROAD run was ended at 20 s and the script
+stopped with the flow's failure.
