@@ -70,8 +70,8 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 """
 
-# Each OpenROAD run and the whole flow are bounded, because report_checks once hung on a
-# divided clock here
+# Each OpenROAD run and the whole flow are bounded, because OpenSTA hangs on a generated clock
+# that it cannot trace to its source
 OPENROAD_WRAPPER = """\
 #!/bin/sh
 exec timeout --foreground -k 10 {seconds} {openroad} "$@"
