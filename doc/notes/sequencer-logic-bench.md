@@ -21,9 +21,10 @@ cell models, then the reset test, and prints the sum of both runs.
 The model passes DIV8 through one flip-flop and loads the period length from it as clock 0 ends,
 two flip-flops in all, as the ripple sequencer does (div8_sync, then short_period at count 0). A
 design with one stage more or less takes a DIV8 that changes next to count 0 one period early or
-late, and fails. On the RTL alone, scratch copies of the ripple sequencer gave 8,081 failures
-with div8_sync removed and 2,649 with a third flip-flop added. The counter that the ripple one
-replaces, with two synchroniser flip-flops ahead of the count-0 load, gives the same 2,649.
+late, and fails. Scratch copies of the ripple sequencer gave 8,081 failures with div8_sync
+removed, on the RTL and on its netlist alike, and 2,649 on the RTL with a third flip-flop added.
+The counter that the ripple one replaces, with two synchroniser flip-flops ahead of the count-0
+load, gives the same 2,649 on its RTL.
 
 ## Stimulus
 
@@ -90,7 +91,7 @@ specification, both benches and the fault:
 | flow.route_violations | 0 |
 | flow.setup_slack_ns | 999.61 at the slow corner (the Q to ON bound) |
 | flow.hold_slack_ns | 0.123 at the fast corner (0.291 at the slow one) |
-| flow wall and CPU time | 57 s and 66 CPU-s on two threads |
+| flow wall and CPU time | 57 to 65 s and 66 to 76 CPU-s on two threads |
 
 The counter that it replaces (58 cells) went through the same flow with no routing violations, 999.62 ns
 of setup slack and 0.117 ns of hold slack.
