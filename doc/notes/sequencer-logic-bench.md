@@ -75,7 +75,8 @@ corners' slack and the worst of each. It reads the routing violations from the f
 and fails when a figure is missing or is no number, when a timing run read another corner or no
 parasitics, or when check_setup reports a register with no clock or a generated clock cut off
 from its source. Every OpenROAD run is limited to 300 s and the whole flow to 900 s, because
-report_checks once hung on a divided clock here, and an overrun fails the bench.
+OpenSTA hangs on a generated clock that it cannot trace to its source, and an overrun fails the
+bench.
 
 ## Results
 
@@ -93,8 +94,8 @@ specification, both benches and the fault:
 | flow.hold_slack_ns | 0.123 at the fast corner (0.291 at the slow one) |
 | flow wall and CPU time | 57 to 65 s and 66 to 76 CPU-s on two threads |
 
-The counter that it replaces (58 cells) went through the same flow with no routing violations, 999.62 ns
-of setup slack and 0.117 ns of hold slack.
+The counter that it replaces (58 cells) went through the same flow with no routing violations,
+999.62 ns of setup slack and 0.117 ns of hold slack.
 
 The planted fault run_before_p2 makes the gate that drives MC read idle on both inputs, so MC and
 RUN no longer wait for P2. It gives 8,217 failures (2,739 on the RTL and 5,478 on the netlist),

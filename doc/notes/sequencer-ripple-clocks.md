@@ -6,7 +6,7 @@ On the ripple sequencer (42 cells, count stages 1 to 6 clocked by the fall of th
 scripts/flow.py stopped after the floorplan because check_setup found 6 register pins with no
 clock. The constraints declared only CLK, so the paths of those stages were not timed.
 
-Three ways of declaring the stage clocks went wrong before one worked, each tried with OpenSTA
+Two ways of declaring the stage clocks went wrong before a third worked, each tried with OpenSTA
 on the synthesised netlist and the kit's slow and fast Liberty:
 
 | Generated clock on | What happened |
@@ -16,8 +16,8 @@ on the synthesised netlist and the kit's slow and fast Liberty:
 | the stage's own CLK pin, master the lower stage's CLK pin, -divide_by 2 | runs in under a second. Only rising edges launch data, and every hold check falls at time 0 |
 
 A generated clock that OpenSTA cannot trace back to its source hangs check_setup the same way
-(tried with one on a tie cell's output). Neither trial printed the warning about such clocks, so only
-a time limit stops it.
+(tried with one on a tie cell's output). Neither trial printed the warning about such clocks, so
+only a time limit stops it.
 
 With the clocks on the CLK pins, the removal checks of the stage resets still failed, by up to
 1.52 ns at the slow corner and 0.65 ns at the fast one (stage 6, before placement). The reset of
@@ -31,10 +31,10 @@ check of stage 6 used the slow corner's latency of its clock (2.18 ns against 0.
 ## Cause
 
 Nothing in the netlist tells OpenSTA that a flip-flop output is a clock, and the obvious place
-for the definition (the divider's own output) is the one that hangs it. The removal checks are
-real checks of a release that coincides with a rippled edge, but no such edge exists: ready rises
-at a clock edge where count bit 0 is still held low, and short_period changes only at the step
-from count 0 to 1, where bit 0 rises. At neither edge is any stage above bit 0 clocked.
+for the definition (the divider's own output) is the one that hangs it. The removal checks guard
+a release that coincides with a rippled edge, and no such edge exists. Ready rises at a clock edge
+where count bit 0 is still held low, and short_period changes only at the step from count 0 to 1,
+where bit 0 rises. At neither edge is any stage above bit 0 clocked.
 
 ## Fix
 
@@ -47,8 +47,8 @@ stages' RESET_B pins are false paths. Their recovery checks stay.
 scripts/flow.py now takes the slack from two timing runs of its own on the routed design, one
 with only the slow corner loaded and one with only the fast corner, with the extracted
 parasitics. Each OpenROAD run is limited to 300 s and the whole flow to 900 s, and an overrun
-fails the bench. On the main branch's counter, which has no ripple stages, the SDC adds no clock
-and the flow still passes.
+fails the bench. On the binary counter that the ripple one replaces, the SDC adds no clock and
+the flow still passes.
 
 Two scratch runs of the script confirmed the failures. With the stage clocks left out of a copy
 of the SDC, it stopped on 6 register pins with no clock. With the clocks on each lower stage's Q
