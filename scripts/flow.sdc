@@ -61,7 +61,7 @@ set_disable_timing [ordering_loop_pin]
 # Ripple counter stages
 # A stage clocked through an inverter from the stage below gets a clock of half that stage's
 # frequency, generated on its own clock pin. Generated on the lower stage's Q, such clocks made
-# report_checks hang in a test here. Generated on the inverter, they also reach the lower
+# OpenSTA hang in a test here. Generated on the inverter, they also reach the lower
 # stage's D pin and the decode as data, launched on a falling edge that lies hundreds of
 # milliseconds into the common period, where OpenSTA's single-precision times are coarser than
 # 10 ns. Only toggle stages (D from an inverter of the stage's own Q) are accepted, because
