@@ -10,6 +10,9 @@ every row that the bench serves is held to its own limit there. Rows that bind a
 typical corner alone (the current budgets) and the mismatch samples are left out, and the
 whole-circuit benches (system, startup) are not run. The latch has no bench of its own and
 is exercised inside wcmp. The window string is exercised by sampler and sampler_leak.
+The sampler bench is the one of signoff/magvoc.toml. It runs every block on the cell,
+the sequencer's kit cells held in their MC state among them, and times the sample with
+kit gates (benches/sampler_load.py).
 
 | Crossing | Process | Temperature | Resistors and capacitors |
 |---|---|---|---|
@@ -36,7 +39,7 @@ it is listed in signoff/pending under crossings_ROW.
 
 ## Results
 
-36 of 36 cases ran on commit a3fa457, each as one ngspice run on one thread with the kit's corner models supplied by signoff, 52 CPU-min in all. 75 of 78 rows were met.
+33 of 36 cases ran on commit 30460d3, each as one ngspice run on one thread with the kit's corner models supplied by signoff, 62 CPU-min in all. 66 of 78 rows were met.
 
 | Block | Bench | Crossing | vdd (V) | Row | Limit | Figure | Result |
 |---|---|---|---|---|---|---|---|
@@ -47,15 +50,15 @@ it is listed in signoff/pending under crossings_ROW.
 | detector | detector | slow_cold_low | 0.9 | detector_glitches | at most 0 | 0 | pass |
 | wcmp, latch | wcmp | slow_cold_low | own | wcmp_tail | at least 100 mV | 128.6 | pass |
 | wcmp, latch | wcmp | slow_cold_low | own | wcmp_delay | -25 to 50 us | 17.5 | pass |
-| sampler, wstring | sampler | slow_cold_low | 0.9 | vmref_accuracy | -1 to 1 % | -0.3259 | pass |
-| sampler, wstring | sampler | slow_cold_low | 0.9 | share_settle | at most 1000 us | 604.5 | pass |
+| sampler on the controller | sampler | slow_cold_low | 0.9 | vmref_accuracy | -1 to 1 % | -0.03362 | pass |
+| sampler on the controller | sampler | slow_cold_low | 0.9 | share_settle | at most 1000 us | 479.9 | pass |
 | sampler, wstring | sampler_leak | slow_cold_low | 0.9 | hold_leakage | at most 150 fA | 0.1123 | pass |
 | pswitch | pswitch | slow_cold_low | 0.9 | sw2_sat | 50 to 200 uA | 57.04 | pass |
 | pswitch | pswitch | slow_cold_low | 0.9 | sw2_low | at least 25 uA | 35.01 | pass |
 | pswitch | pswitch | slow_cold_low | 0.9 | sw2_reverse | at most 1 nA | 0.3215 | pass |
-| sequencer | sequencer | slow_cold_low | 0.9 | sequencer_first_mc | 10 | 10 | pass |
-| sequencer | sequencer | slow_cold_low | 0.9 | sequencer_mc | 5 | 5 | pass |
-| sequencer | sequencer | slow_cold_low | 0.9 | sequencer_run_order | at most 0 | 0 | pass |
+| sequencer | sequencer | slow_cold_low | 0.9 | sequencer_first_mc | 10 | none | not run |
+| sequencer | sequencer | slow_cold_low | 0.9 | sequencer_mc | 5 | none | not run |
+| sequencer | sequencer | slow_cold_low | 0.9 | sequencer_run_order | at most 0 | none | not run |
 | bias | bias_start | fast_hot_low | 0.6 | bias_startup | at most 0.5 V | 0.31 | pass |
 | detector | detector | fast_hot_low | 0.9 | detector_rise | 0.56 to 0.64 V | 0.6028 | pass |
 | detector | detector | fast_hot_low | 0.9 | detector_hysteresis | at least 40 mV | 82.75 | pass |
@@ -63,8 +66,8 @@ it is listed in signoff/pending under crossings_ROW.
 | detector | detector | fast_hot_low | 0.9 | detector_glitches | at most 0 | 0 | pass |
 | wcmp, latch | wcmp | fast_hot_low | own | wcmp_tail | at least 100 mV | 283.7 | pass |
 | wcmp, latch | wcmp | fast_hot_low | own | wcmp_delay | -25 to 50 us | 1.666 | pass |
-| sampler, wstring | sampler | fast_hot_low | 0.9 | vmref_accuracy | -1 to 1 % | -0.3152 | pass |
-| sampler, wstring | sampler | fast_hot_low | 0.9 | share_settle | at most 1000 us | 3.9 | pass |
+| sampler on the controller | sampler | fast_hot_low | 0.9 | vmref_accuracy | -1 to 1 % | -0.3326 | pass |
+| sampler on the controller | sampler | fast_hot_low | 0.9 | share_settle | at most 1000 us | 3.957 | pass |
 | sampler, wstring | sampler_leak | fast_hot_low | 0.9 | hold_leakage | at most 150 fA | 49.68 | pass |
 | pswitch | pswitch | fast_hot_low | 0.9 | sw2_sat | 50 to 200 uA | 179.6 | pass |
 | pswitch | pswitch | fast_hot_low | 0.9 | sw2_low | at least 25 uA | 57.73 | pass |
@@ -80,10 +83,10 @@ it is listed in signoff/pending under crossings_ROW.
 | detector | detector | fast_hot_wcs | 1.3 | detector_glitches | at most 0 | 0 | pass |
 | wcmp, latch | wcmp | fast_hot_wcs | own | wcmp_tail | at least 100 mV | 298.3 | pass |
 | wcmp, latch | wcmp | fast_hot_wcs | own | wcmp_delay | -25 to 50 us | 4.47 | pass |
-| sampler, wstring | sampler | fast_hot_wcs | 0.9 | vmref_accuracy | -1 to 1 % | -0.3209 | pass |
-| sampler, wstring | sampler | fast_hot_wcs | 0.9 | share_settle | at most 1000 us | 4.8 | pass |
-| sampler, wstring | sampler | fast_hot_wcs | 1.3 | vmref_accuracy | -1 to 1 % | -0.6893 | pass |
-| sampler, wstring | sampler | fast_hot_wcs | 1.3 | share_settle | at most 1000 us | 0.8 | pass |
+| sampler on the controller | sampler | fast_hot_wcs | 0.9 | vmref_accuracy | -1 to 1 % | -0.2945 | pass |
+| sampler on the controller | sampler | fast_hot_wcs | 0.9 | share_settle | at most 1000 us | 4.835 | pass |
+| sampler on the controller | sampler | fast_hot_wcs | 1.3 | vmref_accuracy | -1 to 1 % | -0.7518 | pass |
+| sampler on the controller | sampler | fast_hot_wcs | 1.3 | share_settle | at most 1000 us | 0.8248 | pass |
 | sampler, wstring | sampler_leak | fast_hot_wcs | 0.9 | hold_leakage | at most 150 fA | 49.68 | pass |
 | sampler, wstring | sampler_leak | fast_hot_wcs | 1.3 | hold_leakage | at most 150 fA | 68.17 | pass |
 | pswitch | pswitch | fast_hot_wcs | 0.9 | sw2_sat | 50 to 200 uA | 93.34 | pass |
@@ -92,9 +95,9 @@ it is listed in signoff/pending under crossings_ROW.
 | pswitch | pswitch | fast_hot_wcs | 1.3 | sw2_sat | 50 to 200 uA | 100.6 | pass |
 | pswitch | pswitch | fast_hot_wcs | 1.3 | sw2_low | at least 25 uA | 57.73 | pass |
 | pswitch | pswitch | fast_hot_wcs | 1.3 | sw2_reverse | at most 1 nA | 8.457 | fail |
-| sequencer | sequencer | fast_hot_wcs | 1.3 | sequencer_first_mc | 10 | 10 | pass |
-| sequencer | sequencer | fast_hot_wcs | 1.3 | sequencer_mc | 5 | 5 | pass |
-| sequencer | sequencer | fast_hot_wcs | 1.3 | sequencer_run_order | at most 0 | 0 | pass |
+| sequencer | sequencer | fast_hot_wcs | 1.3 | sequencer_first_mc | 10 | none | not run |
+| sequencer | sequencer | fast_hot_wcs | 1.3 | sequencer_mc | 5 | none | not run |
+| sequencer | sequencer | fast_hot_wcs | 1.3 | sequencer_run_order | at most 0 | none | not run |
 | bias | bias_start | slow_cold_bcs | 0.6 | bias_startup | at most 0.5 V | 0.474 | pass |
 | bias | bias_start | slow_cold_bcs | 1.3 | bias_startup | at most 0.5 V | 0.4866 | pass |
 | detector | detector | slow_cold_bcs | 0.9 | detector_rise | 0.56 to 0.64 V | 0.6004 | pass |
@@ -103,10 +106,10 @@ it is listed in signoff/pending under crossings_ROW.
 | detector | detector | slow_cold_bcs | 0.9 | detector_glitches | at most 0 | 0 | pass |
 | wcmp, latch | wcmp | slow_cold_bcs | own | wcmp_tail | at least 100 mV | 116.5 | pass |
 | wcmp, latch | wcmp | slow_cold_bcs | own | wcmp_delay | -25 to 50 us | 10.91 | pass |
-| sampler, wstring | sampler | slow_cold_bcs | 0.9 | vmref_accuracy | -1 to 1 % | -0.3245 | pass |
-| sampler, wstring | sampler | slow_cold_bcs | 0.9 | share_settle | at most 1000 us | 489.4 | pass |
-| sampler, wstring | sampler | slow_cold_bcs | 1.3 | vmref_accuracy | -1 to 1 % | -0.6777 | pass |
-| sampler, wstring | sampler | slow_cold_bcs | 1.3 | share_settle | at most 1000 us | 2.7 | pass |
+| sampler on the controller | sampler | slow_cold_bcs | 0.9 | vmref_accuracy | -1 to 1 % | -0.06256 | pass |
+| sampler on the controller | sampler | slow_cold_bcs | 0.9 | share_settle | at most 1000 us | 366.2 | pass |
+| sampler on the controller | sampler | slow_cold_bcs | 1.3 | vmref_accuracy | -1 to 1 % | -0.3815 | pass |
+| sampler on the controller | sampler | slow_cold_bcs | 1.3 | share_settle | at most 1000 us | 2.617 | pass |
 | sampler, wstring | sampler_leak | slow_cold_bcs | 0.9 | hold_leakage | at most 150 fA | 0.1123 | pass |
 | sampler, wstring | sampler_leak | slow_cold_bcs | 1.3 | hold_leakage | at most 150 fA | 0.1603 | pass |
 | pswitch | pswitch | slow_cold_bcs | 0.9 | sw2_sat | 50 to 200 uA | 90.8 | pass |
@@ -115,17 +118,17 @@ it is listed in signoff/pending under crossings_ROW.
 | pswitch | pswitch | slow_cold_bcs | 1.3 | sw2_sat | 50 to 200 uA | 110 | pass |
 | pswitch | pswitch | slow_cold_bcs | 1.3 | sw2_low | at least 25 uA | 35.01 | pass |
 | pswitch | pswitch | slow_cold_bcs | 1.3 | sw2_reverse | at most 1 nA | 0.5205 | pass |
-| sequencer | sequencer | slow_cold_bcs | 0.9 | sequencer_first_mc | 10 | 10 | pass |
-| sequencer | sequencer | slow_cold_bcs | 0.9 | sequencer_mc | 5 | 5 | pass |
-| sequencer | sequencer | slow_cold_bcs | 0.9 | sequencer_run_order | at most 0 | 0 | pass |
+| sequencer | sequencer | slow_cold_bcs | 0.9 | sequencer_first_mc | 10 | none | not run |
+| sequencer | sequencer | slow_cold_bcs | 0.9 | sequencer_mc | 5 | none | not run |
+| sequencer | sequencer | slow_cold_bcs | 0.9 | sequencer_run_order | at most 0 | none | not run |
 
 What each bench simulated, from signoff's note on the schematics and the netlists
 it wrote:
 
 | Bench | Schematics | Extracted layout |
 |---|---|---|
-| sequencer | sg13g2_inv_1, sequencer: simulated from the SPICE netlist, with no layout extracted | none |
-| sampler | wstring, sg13g2_inv_1: simulated from the SPICE netlist, with no layout extracted | sampler |
+| sequencer | bias, detector, sg13g2_inv_1, sequencer: simulated from the SPICE netlist, with no layout extracted | none |
+| sampler | wstring, bias, detector, wcmp, latch and 4 more: simulated from the SPICE netlist, with no layout extracted | sampler |
 | pswitch | sg13g2_inv_1, bias, pswitch: simulated from the SPICE netlist, with no layout extracted | none |
 | detector | bias, detector, sg13g2_inv_1: simulated from the SPICE netlist, with no layout extracted | none |
 | wcmp | bias, wcmp, latch, sg13g2_inv_1: simulated from the SPICE netlist, with no layout extracted | none |
@@ -148,6 +151,15 @@ These cases missed their row or did not run. signoff's words are quoted.
 
 | Row | Result | signoff |
 |---|---|---|
+| sequencer_first_mc_slow_cold_low_0v9 | not run | 1 of 1 runs gave no value: at slow_cold_low vdd=0.9, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0703817, timestep = 1.25e-15: trouble with node "sup", tran simulation(s) aborted; see build/crossings/sequencer/slow_cold_low/spec/sequencer/slow_cold_low_vdd_0.9/run.log |
+| sequencer_mc_slow_cold_low_0v9 | not run | 1 of 1 runs gave no value: at slow_cold_low vdd=0.9, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0703817, timestep = 1.25e-15: trouble with node "sup", tran simulation(s) aborted; see build/crossings/sequencer/slow_cold_low/spec/sequencer/slow_cold_low_vdd_0.9/run.log |
+| sequencer_run_order_slow_cold_low_0v9 | not run | 1 of 1 runs gave no value: at slow_cold_low vdd=0.9, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0703817, timestep = 1.25e-15: trouble with node "sup", tran simulation(s) aborted; see build/crossings/sequencer/slow_cold_low/spec/sequencer/slow_cold_low_vdd_0.9/run.log |
 | sw2_reverse_fast_hot_low_0v9 | fail | 8.48179 nA (at most 1) at fast_hot_low vdd=0.9; 3 values from 2.8767 to 8.4818, 3 outside |
 | sw2_reverse_fast_hot_wcs_0v9 | fail | 8.45684 nA (at most 1) at fast_hot_wcs vdd=0.9; 4 values from 2.304 to 8.4568, 4 outside |
 | sw2_reverse_fast_hot_wcs_1v3 | fail | 8.45684 nA (at most 1) at fast_hot_wcs vdd=1.3; 4 values from 0.32799 to 8.4568, 3 outside |
+| sequencer_first_mc_fast_hot_wcs_1v3 | not run | 1 of 1 runs gave no value: at fast_hot_wcs vdd=1.3, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0706788, timestep = 1.25e-15: trouble with node "sup", tran simulation(s) aborted and 5 more; see build/crossings/sequencer/fast_hot_wcs/spec/sequencer/fast_hot_wcs_vdd_1.3/run.log |
+| sequencer_mc_fast_hot_wcs_1v3 | not run | 1 of 1 runs gave no value: at fast_hot_wcs vdd=1.3, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0706788, timestep = 1.25e-15: trouble with node "sup", tran simulation(s) aborted and 5 more; see build/crossings/sequencer/fast_hot_wcs/spec/sequencer/fast_hot_wcs_vdd_1.3/run.log |
+| sequencer_run_order_fast_hot_wcs_1v3 | not run | 1 of 1 runs gave no value: at fast_hot_wcs vdd=1.3, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0706788, timestep = 1.25e-15: trouble with node "sup", tran simulation(s) aborted and 5 more; see build/crossings/sequencer/fast_hot_wcs/spec/sequencer/fast_hot_wcs_vdd_1.3/run.log |
+| sequencer_first_mc_slow_cold_bcs_0v9 | not run | 1 of 1 runs gave no value: at slow_cold_bcs vdd=0.9, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.070228, timestep = 1.25e-15: trouble with node "sup", tran simulation(s) aborted and 5 more; see build/crossings/sequencer/slow_cold_bcs/spec/sequencer/slow_cold_bcs_vdd_0.9/run.log |
+| sequencer_mc_slow_cold_bcs_0v9 | not run | 1 of 1 runs gave no value: at slow_cold_bcs vdd=0.9, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.070228, timestep = 1.25e-15: trouble with node "sup", tran simulation(s) aborted and 5 more; see build/crossings/sequencer/slow_cold_bcs/spec/sequencer/slow_cold_bcs_vdd_0.9/run.log |
+| sequencer_run_order_slow_cold_bcs_0v9 | not run | 1 of 1 runs gave no value: at slow_cold_bcs vdd=0.9, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.070228, timestep = 1.25e-15: trouble with node "sup", tran simulation(s) aborted and 5 more; see build/crossings/sequencer/slow_cold_bcs/spec/sequencer/slow_cold_bcs_vdd_0.9/run.log |
