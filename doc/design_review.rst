@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before any circuit existed, by reviewers who had only the
 specification and the plan. Each finding below was shown with a concrete case, and the plan was
 changed to fix it. A second set of cases from a reading of the plan and the specification
-follows as C1, and the findings of a reading of the first cut follow as D1 to D8. The last
+follows as C1, the findings of a reading of the first cut follow as D1 to D8, and those of a
+reading after the corners and the drawn sampler as E1 to E7. The last
 column names the bench, row or run that covers the finding and what it gave in the CI run of
 this commit.
 
@@ -23,8 +24,9 @@ this commit.
      - serious
      - SW2 limits its own current to 50 to 200 uA, so the fall takes 10 ms or less
      - pswitch bench rows sw2_sat and sw2_low, met at every corner with ISW from the bias
-       block (57.0 to 179.6 uA, 35.0 uA at 20 mV at slow_cold); system bench figure fall_ms (row fall_after_mc): 1.88 to 3.62 ms where the
-       whole-circuit runs end, open at V_OC 1.3 V
+       block (57.0 to 179.6 uA, 35.0 uA at 20 mV at slow_cold); system bench figure fall_ms (row fall_after_mc): 3.21 to 6.25 ms at tt and slow_cold
+       in the CI run of commit 0a99215, 2.11 ms at fast_hot, V_OC 1.3 V (``signoff sim`` of
+       commit 54f2bac)
    * - R2
      - RUN rose when MC fell, before P2, so the comparators read the unshared plate and the
        cell waited near V_OC (+1.9% in divide-by-8)
@@ -45,7 +47,9 @@ this commit.
      - VD passes two flip-flops, and the first MC after a reset lasts ten clocks
      - rtl/sequencer.sv (ten MC clocks, checked in an Icarus run of the RTL and of the
        synthesised netlist); on transistors the sequencer bench gives 10 at every corner and at
-       0.6 V (row sequencer_first_mc); system and startup first_vh_err_pct -0.015 to -0.081 % where the runs end
+       0.6 V (row sequencer_first_mc); system and startup first_vh_err_pct, read once the cell is in the window, -0.004 to
+       -0.044 % at tt and slow_cold (CI run of commit 0a99215) and -0.49 % at fast_hot, V_OC
+       1.3 V (``signoff sim`` of commit 54f2bac)
    * - R5
      - symmetric comparator hysteresis put the rising trip over 0.64 V at 70 C, or the falling
        trip above the tracking floor at fast_hot, V_OC 0.9 V
@@ -196,3 +200,64 @@ this commit.
      - README, Running it: 72 minutes of wall time for a clean clone of commit 4c3d5f3, which
        ended SIGNOFF FAIL on two whole-circuit runs (doc/notes/system-latch-restart.md); the
        final commit has not had a clean-clone run
+   * - E1
+     - the V_M,ref bench replaced the synthesised sequencer (313.8 nA at fast_hot, V_OC 1.3 V)
+       with eight cells drawing 17.4 nA, so vmref_accuracy at fast_hot read -0.497 % where the
+       chip sits near -0.9 %
+     - serious
+     - the sampler bench puts the synthesised sequencer's cells on the cell, held in its
+       open-load state, beside every other block (doc/notes/sampler-sequencer-load.md); the
+       sequencer became a 42-cell ripple counter, which cuts its leakage at fast_hot by 18 %
+       only (doc/notes/sequencer-leakage.md); the system bench prints vh_err_pct after every
+       sample
+     - sampler bench: -0.932 % at fast_hot, V_OC 1.3 V with the 58-cell sequencer (commit
+       c87bafb); whole circuit with the 42-cell one: vh_err_pct -0.850 % at fast_hot, V_OC
+       1.3 V (``signoff sim`` of commit 0272ac9), -0.03 to -0.35 % at tt and slow_cold (CI run of
+       commit 0a99215); the margin and the controller's 369 nA at fast_hot are listed
+       (vmref_margin_fast_hot, controller_current_fast_hot)
+   * - E2
+     - signoff/sampler.toml and the V_M,ref crossings still used the deck with an ideal sink,
+       ideal tails and a behavioural SW2
+     - serious
+     - signoff/sampler.toml runs the real-load sampler bench, which takes the blocks it does not
+       list from their schematics; benches/sampler.spice is gone
+     - ``signoff run signoff/sampler.toml``: SIGNOFF PASS on commit c87bafb (-0.932 % worst);
+       ``make crossings`` on commit 30460d3: every V_M,ref case met on the real load
+       (doc/crossings.md)
+   * - E3
+     - the sequencer bench drove VD with a 1 ns edge, controller_current missed the power
+       switch's draw from VCELL, and first_vh_err_pct was read at a fixed 5 ms after MC
+     - minor
+     - a slow-ramp release bench with VD from the detector at several clock phases
+       (benches/sequencer_release.spice); ictl_na is the cell node's current less the
+       storage's; the first held value is read at CMP_H's first release
+     - release_* rows: met at tt and fast_hot, the run stops at the detector's trip at
+       slow_cold (listed, doc/notes/sequencer-bench-detector-trip.md); controller_current
+       81.3 nA at tt, V_OC 1.3 V (CI run of commit 0a99215)
+   * - E4
+     - the VD synchroniser's first flip-flop took VD on both D and its reset
+     - minor
+     - D from a tie-high; the logic watch rejects a flip-flop that rises away from a clock edge
+       (doc/notes/sequencer-vd-release-step.md)
+     - lights_off at tt and fast_hot releases at 0.10 s, two edges after VD (``signoff sim``
+       of commit 54f2bac); the logic bench releases reset at every clock phase (0 failures)
+   * - E5
+     - ``make setup`` installed with pip into whatever python3 came first, which Debian's
+       refuses
+     - minor
+     - a virtual environment under build/venv, used by the Makefile, every command bench and
+       .ci/run, which installs python3-venv
+     - the clean-clone CI run of commit 0a99215 with an empty HOME
+   * - E6
+     - documents gave figures of earlier runs
+     - minor
+     - the README, doc/sampler_layout.md, doc/datasheet.md and this table name the run behind
+       each figure
+     - this table and the README
+   * - E7
+     - the bench cell's photocurrent PWL started at -1 s, so a segment after 1.001 s got
+       non-increasing time points
+     - minor
+     - the PWL starts at -1000 s
+     - tests/test_pv_cell.py: a segment started at 1.2 s carries the same photocurrent as one
+       started at 0.3 s

@@ -26,57 +26,46 @@ held node sees almost no voltage and the 40 pF hold loses femtoamperes.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 4c3d5f3 (`bash .ci/run` with an
-empty HOME; reports in build/signoff/magvoc/report.json and build/signoff/sampler/report.json).
-In that run two of the eight whole-circuit runs (fast_hot at V_OC 0.9 V, slow_cold at 1.3 V)
-stopped on a restart that the logic watch kept rejecting, so magvoc ended SIGNOFF FAIL on seven
-whole-circuit rows at those two points (doc/notes/system-latch-restart.md). Commit 4334e4a mends
-the watch, and the two points come from `signoff sim signoff/magvoc.toml system` runs of that
-commit, as marked. The V_M,ref rows come from the sampler bench on the real controller
-(benches/sampler_load.py, doc/notes/sampler-real-load.md).
-The sampler is simulated from its drawn and extracted layout in every bench, the whole circuit
-included; every other block is simulated from its schematic with estimated wire loads. There is
-no model yet. Rows that are not met stand in signoff/pending with their reasons.
+Figures come from the clean-clone CI run of commit 0a99215 (`bash .ci/run` with an empty HOME;
+reports in build/signoff/magvoc/report.json and build/signoff/sampler/report.json) unless a row
+names another run. The sampler is simulated from its drawn and extracted layout in every bench;
+every other block is simulated from its schematic with estimated wire loads. The model is
+model/magvoc_model.py on parameters from block simulations at the same corner. Rows that are not
+met stand in signoff/pending with their reasons. doc/datasheet.md has the same figures for an
+integrator, with the curves.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Mean cell voltage, typical (function_tt) | within 3% of 0.7 V_OC | +0.442 % | tt, V_OC 1.1 V | met |
-| Mean cell voltage (mean_cell_voltage) | within 3% | +0.752 % (six points, -0.552 to +0.752 %; fast_hot 0.9 V -0.186 % and slow_cold 1.3 V +0.727 % from commit 4334e4a) | slow_cold, V_OC 0.9 V | met |
-| Mean cell voltage, slow (function_slow_0v9) | within 3% | +0.752 % | slow_cold, V_OC 0.9 V | met |
-| Mean cell voltage, fast (function_fast_1v3) | within 3% | -0.552 % | fast_hot, V_OC 1.3 V | met |
-| Controller current (controller_current) | 200 nA or less | 81.2 nA | tt, V_OC 1.3 V | met |
-| Start-up from a dark cell (startup) | 2 periods or less | 0.809 | slow_cold, V_OC 0.9 V | met |
-| V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.497 % | fast_hot, V_OC 1.3 V | met, extracted, real load |
-| V_M,ref with mismatch (vmref_mismatch) | within 1% | -0.380 %, 60 of 60 runs | tt, V_OC 1.3 V | met, extracted, real load |
-| Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA | fast_hot, V_OC 1.3 V | met, extracted |
-| Detector trips (detector_rise, detector_fall) | 0.60 V +/- 40 mV, 0.575 V or less | 0.584 to 0.614 V, 0.529 V, 90 of 90 runs | all corners | met |
-| Detector hysteresis, glitches | 40 mV or more, none | 80.0 mV, none | all corners, 30 samples | met |
-| Bias start-up (bias_startup) | 0.50 V or less | 0.470 V | slow_cold | met |
-| Fall after MC (fall_after_mc, ours) | 10 ms or less | 6.24 ms | slow_cold, V_OC 1.3 V (commit 4334e4a) | met |
-| First held value (first_sample, ours) | within 1% | -0.588 % | fast_hot, V_OC 1.3 V | met |
-| Tracking floor (tracking_floor, ours) | 0.58 V or more | 0.616 V | fast_hot, V_OC 0.9 V (commit 4334e4a) | met |
-| Sample period, gap, detector drops (ours) | 320 ms, 10 us, none | 320 ms, under 1 ns, none | all corners | met |
-| Run cost (run_cost, ours) | 20 CPU-min or less | 36.2 to 48.3 CPU-min | all corners | missed |
-| Share settling (share_settle, ours) | 1000 us or less | 492 us | slow_cold, V_OC 0.9 V | met, extracted, real load |
-| SW2 limit at 0.3 V (sw2_sat, ours) | 50 to 200 uA | 57.0 to 179.6 uA | all corners, ISW from the bias | met |
-| SW2 at 20 mV (sw2_low, ours) | 25 uA or more | 35.0 uA | slow_cold | met |
-| Storage into a dark cell (sw2_reverse, ours) | 1 nA or less | 8.48 nA | fast_hot | missed after three attempts |
-| Storage into the controller, light off as MC starts (lights_off, ours) | 1 nA or less | 6.91 nA (0.666 at tt) | fast_hot, V_OC 1.3 V, VSTO 0.6 V | missed, same cause as sw2_reverse |
-| CMP_L tail and boosted delay (wcmp_tail, wcmp_delay, ours) | 100 mV or more, -25 to 50 us | 128.6 mV, 1.7 to 17.5 us | all corners | met |
-| Block currents at tt (ours) | 10, 25, 30 nA | bias 5.5, detector 22.8, comparators 12.8 nA | tt | met |
-| Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks, RUN never before P2 | 10, 5 and 0 | all corners | met |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| Mean cell voltage, typical (function_tt) | within 3% of 0.7 V_OC | +0.447 % | tt, V_OC 1.1 V | schematic, extracted sampler | met |
+| Mean cell voltage (mean_cell_voltage) | within 3% | +0.750 % (-0.423 % at fast_hot, 1.3 V, `signoff sim` of commit 0272ac9) | slow_cold, V_OC 0.9 V | schematic, extracted sampler | met |
+| Controller current (controller_current) | 200 nA or less | 81.3 nA, from the cell node less the storage's share | tt, V_OC 1.3 V | schematic, extracted sampler | met |
+| Start-up from a dark cell (startup) | 2 periods or less | 0.934 | slow_cold, V_OC 0.9 V | schematic, extracted sampler | met |
+| V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.932 % with the 58-cell sequencer on the cell (sampler bench, commit c87bafb) | fast_hot, V_OC 1.3 V | extracted, real load | met, small margin |
+| V_M,ref with mismatch (vmref_mismatch) | within 1% | see the CI report | tt, V_OC 1.3 V | extracted, real load | in CI |
+| Held value in the whole circuit (vh_err_pct, ours) | within 1% | -0.850 % (`signoff sim` of commit 0272ac9) | fast_hot, V_OC 1.3 V | schematic, extracted sampler | met |
+| Model (model_tt, model_slow_0v9, model_fast_1v3) | within 3% | +0.339 %, +0.651 %, -0.520 % | the three points | model | met |
+| Model against transistors (goals) | within 1% of V_OC | 0.076 points at tt, 0.069 at slow_cold | | model and schematic | met |
+| Tracking efficiency (stretch) | 98% or more | 95.6 to 96.1 % | all corners | model | not met, gates nothing |
+| Logic bench (logic_failures, logic_checks, logic_reset_unknowns) | 0, 100 or more, 0 | 0, 2,677,096, 0 | RTL and synthesised netlist | Icarus | met |
+| Flow (flow_route_violations, flow_setup_slack, flow_hold_slack) | 0, 0 ns or more | 0, 999.61 ns, 0.123 ns | slow and fast with 5% derate | OpenROAD | met |
+| Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA (CI of commit 4c3d5f3) | fast_hot, V_OC 1.3 V | extracted | met |
+| Detector trips (detector_rise, detector_fall) | 0.60 V +/- 40 mV, 0.575 V or less | 0.584 to 0.614 V, 0.529 V (CI of commit 4c3d5f3) | all corners, 30 samples | schematic | met |
+| Fall after MC (fall_after_mc, ours) | 10 ms or less | 6.25 ms | slow_cold, V_OC 1.3 V | schematic, extracted sampler | met |
+| First held value (first_sample, ours) | within 1% | -0.49 % (`signoff sim` of commit 0272ac9) | fast_hot, V_OC 1.3 V | schematic, extracted sampler | met |
+| Tracking floor (tracking_floor, ours) | 0.58 V or more | 0.619 V | tt, V_OC 0.9 V | schematic, extracted sampler | met |
+| Run cost (run_cost, ours) | 20 CPU-min or less | 32.5 to 34.5 CPU-min | all points in CI so far | | missed after three attempts |
+| Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks, RUN never before P2 | 10, 5, 0 (`signoff sim` of commit 3974ac7) | all corners | schematic | met |
+| Sequencer released on a slow ramp (release_*, ours) | 10, 5, 0 | met at tt and fast_hot, stops at the detector's trip at slow_cold | | schematic | listed |
+| Storage into a dark cell (sw2_reverse, ours) | 1 nA or less | 8.48 nA | fast_hot | schematic | missed after three attempts |
+| Storage into the controller, light off as MC starts (lights_off, ours) | 1 nA or less | 6.75 nA (0.666 at tt) | fast_hot, V_OC 1.3 V, VSTO 0.6 V | schematic, extracted sampler | missed, same cause as sw2_reverse |
 
-In the whole circuit the two comparators draw 9.0 to 14.7 nA over a period at tt and slow_cold
-(37.4 nA at fast_hot, V_OC 1.3 V), and the controller 42.6 to 81.2 nA at tt and slow_cold
-(421 nA at fast_hot, V_OC 1.3 V, where the limit does not apply). VH follows the cell by 0.4 to
-0.65% through the comparator inputs, so its drift over a hold is read at the releases of CMP_H,
-where the cell is at the same point of the window each time. It is -9.1 to -16.0 fA at tt and
-slow_cold (about 0.05 to 0.08 mV a hold) and -4.3 to -3.9 fA at fast_hot, V_OC 1.3 V. The
-fast_hot figure lies inside sampler_leak's range over the window, but at tt and slow_cold
-sampler_leak finds under 1.1 fA, and the cause of the difference is still open
-(review_d5_droop in signoff/pending, doc/notes/system-vh-drift.md).
-The stretch row of 98% tracking efficiency cannot be met with the bench's cell (its maximum
-power point is at 0.756 V_OC) and waits for the model.
+The sequencer is now a 42-cell ripple counter (14 flip-flops) in place of the 58-cell
+synchronous one. Its leakage at fast_hot, V_OC 1.3 V, fell from 326 to 266 nA, 18% and much less
+than aimed at, because the flip-flops alone leak about 190 nA there and the leakage hardly falls
+with the supply (doc/notes/sequencer-leakage.md). That leakage loads the open cell as it is
+sampled, so V_M,ref at fast_hot keeps under a fifth of its band, and the controller takes 369 nA
+from the cell there (81.3 nA at tt, 45.7 nA at slow_cold, V_OC 0.9 V). Both are listed in
+signoff/pending.
 
 ## Whole-circuit runs
 
@@ -119,7 +108,12 @@ identical kit model cards shared, which makes a restart about three times cheape
 | Path | Contents |
 |---|---|
 | spice/ | one block a file, and the top level magvoc.spice |
-| rtl/sequencer.sv | the sequencer, synthesised by `make rtl` into kit standard cells |
+| rtl/sequencer.sv | the sequencer, a ripple counter, synthesised by `make rtl` into 42 kit standard cells |
+| verif/ | the sequencer's testbench around its reference model, the reset test and their runner |
+| model/magvoc_model.py | the model of the cell, the sample and the window; benches/model.py runs its block simulations |
+| scripts/flow.py | the sequencer through the kit's OpenROAD flow, with its constraints in scripts/flow.sdc |
+| scripts/plots.py | the datasheet's curves |
+| doc/datasheet.md | the datasheet |
 | layout/sampler.py | the sampler's layout, drawn by `make layout` from the kit's PCells (doc/sampler_layout.md) |
 | benches/ | ngspice testbenches, one per row group, the bench's PV cell, and the whole-circuit runner with its figures (system.py, restart.py, figures.py, rawfile.py) |
 | scripts/ | the synthesis script and the netlist writer |
@@ -133,23 +127,31 @@ identical kit model cards shared, which makes a restart about three times cheape
 ## Running it
 
 The machine needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, Yosys with read_slang, Icarus
-Verilog, KLayout and Python 3 with pytest. It also needs `signoff`, the sign-off command installed on
-this machine, which is the project's sign-off: its last line is the verdict, and only SIGNOFF
-PASS is signed off.
+Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, KLayout and Python 3 with venv.
+`make setup` puts numpy, scipy, pytest and matplotlib into a virtual environment under
+build/venv, because a Debian system python3 refuses pip installs, and every script and bench
+runs from there. It also needs `signoff`, the sign-off command installed on this machine,
+which is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed
+off.
 
 ```
 bash .ci/run      # set up a fresh machine, build, test and sign off (CI runs exactly this)
-make test         # the project's own tests
+make test         # the project's own tests (after bash .ci/run or make setup)
 make layout       # the sampler's GDS in build/layout/; make layout-png redraws doc/sampler_layout.png
 make              # the whole circuit at tt, printing its figures
+make logic        # the sequencer's testbench and reset test in Icarus
+make flow         # the sequencer through the kit's OpenROAD flow
+make plots RUN=.. # the datasheet's curves from the last whole signoff run
 make crossings    # block benches at the corner crossings, outside CI (doc/crossings.md)
 ```
 
-A clean clone of commit 4c3d5f3 with an empty HOME (`bash .ci/run` with CI=true) took 72
-minutes of wall time on 8 cores. It ended with SIGNOFF PASS for the drawn sampler and SIGNOFF
-FAIL for magvoc, because two whole-circuit runs stopped on a restart that the logic watch kept
-rejecting (doc/notes/system-latch-restart.md); every other failure was on the pending list.
-Commit 4334e4a mends the watch, and a clean-clone run of it has not been made yet. Most of the
-time is the whole-circuit runs, 36 to 48 CPU-min each on one thread, and the 66 runs of the
-real-load sampler bench, 1.5 to 2.4 CPU-min each (101 CPU-min in all). `make crossings` runs the block
-benches at the crossings of the operating ranges outside CI (doc/crossings.md).
+CI TIME PLACEHOLDER
+
+`make crossings` ran on commit 30460d3 (62 CPU-min, 8 jobs; doc/crossings.md): 66 of 78 rows
+met. The misses are sw2_reverse at fast_hot_low and fast_hot_wcs (listed), and the slow-ramp
+sequencer deck, which then stood in for the sequencer bench and stopped at the detector's trip at
+slow_cold_low, fast_hot_wcs and slow_cold_bcs (listed as release_*). The V_M,ref cases ran on
+the real load with the 42-cell sequencer held on the cell, and all met.
+
+`signoff run signoff/magvoc.toml --release` has not been run. With run_cost, sw2_reverse,
+lights_off and the release_* rows open it cannot pass.

@@ -68,26 +68,21 @@ Ports are labelled on the Metal3 buses in the top cell.
 
 ## Results
 
-signoff/sampler.toml holds the drawn sampler alone to vmref_accuracy with the sampler bench
-(benches/sampler.spice). `signoff run signoff/sampler.toml` gives zero DRC errors, an LVS match
-and a capacitance-only extraction, and the layout fault (tests/cases/sampler_tie_on_vh.patch,
-S1's tie drawn onto VH) fails LVS. signoff/magvoc.toml simulates the extracted sampler in every
-bench.
+signoff/sampler.toml holds the drawn sampler to vmref_accuracy with the real-load sampler bench
+(benches/sampler_load.py), which puts the extracted sampler on the bench cell beside the other
+blocks' schematics and the synthesised sequencer's cells. `signoff run signoff/sampler.toml` on
+commit c87bafb gave zero DRC errors, an LVS match, a capacitance-only extraction and SIGNOFF
+PASS, and the layout fault (tests/cases/sampler_tie_on_vh.patch, S1's tie drawn onto VH) fails
+LVS. signoff/magvoc.toml simulates the extracted sampler in every bench, the whole circuit
+included.
 
-| Row | Limit | Extracted layout | Where |
-|---|---|---|---|
-| vmref_accuracy | within 1% | -0.315 to -0.692 % | worst at fast_hot, V_OC 1.3 V |
-| vmref_mismatch | within 1% | -0.693 % in 59 of 60 runs | tt, V_OC 1.3 V; one run stops |
-| hold_leakage | 150 fA or less | 68.2 fA | worst at fast_hot, V_OC 1.3 V |
+| Row | Limit | Extracted layout | Where | Run |
+|---|---|---|---|---|
+| vmref_accuracy | within 1% | -0.034 to -0.932 % | worst at fast_hot, V_OC 1.3 V | `signoff run signoff/sampler.toml`, commit c87bafb, 58-cell sequencer |
+| vmref_mismatch | within 1% | -0.366 to -0.389 % in samples 1 to 3 | tt, V_OC 1.3 V | `signoff sim`, commit c87bafb; all 60 samples run in CI |
+| hold_leakage | 150 fA or less | 68.2 fA | worst at fast_hot, V_OC 1.3 V | CI run of commit 4c3d5f3 |
 
-vmref_accuracy comes from `signoff run signoff/sampler.toml` at all three corners and both
-supplies, and `signoff sim signoff/magvoc.toml sampler --corner fast_hot --at vdd=1.3` gives the
-same -0.692 %. vmref_mismatch comes from `signoff sim signoff/magvoc.toml sampler --corner tt
---samples 30`. One of its runs (V_OC 0.9 V, sample 18) stops with a time step too small as P1
-falls, so the row stays open (doc/notes/sampler-extracted-mismatch-stop.md). hold_leakage comes
-from `signoff sim signoff/magvoc.toml sampler_leak` at all three corners. It is a DC figure, so
-the extracted capacitances leave it where the schematic had it. The whole-circuit benches have
-not been run on the extracted sampler.
+hold_leakage is a DC figure, so the extracted capacitances leave it where the schematic had it.
 
 The extraction puts about 170 fF on VH and 100 fF on plate3, against the 40 and 20 fF that the
 schematic used to carry as wire loads. An isolated unit extracts about 11.5 fF from its top

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first sampler bench (benches/sampler.spice, still used by signoff/sampler.toml for the
+The first sampler bench (benches/sampler.spice, since removed, then used by signoff/sampler.toml for the
 drawn sampler alone) loads the cell with ideal stand-ins: a 250 nA sink for the controller, ideal
 10 nA tails under the comparator input pairs, and a behavioural load in place of SW2. A plain deck
 with the real blocks on the cell (bias, detector, both window comparators and the latch, the
