@@ -37,23 +37,23 @@ integrator, with the curves.
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Mean cell voltage, typical (function_tt) | within 3% of 0.7 V_OC | +0.447 % | tt, V_OC 1.1 V | schematic, extracted sampler | met |
-| Mean cell voltage (mean_cell_voltage) | within 3% | +0.750 % (-0.423 % at fast_hot, 1.3 V, `signoff sim` of commit 0272ac9) | slow_cold, V_OC 0.9 V | schematic, extracted sampler | met |
+| Mean cell voltage (mean_cell_voltage) | within 3% | +0.750 % (six points, -0.430 to +0.750 %) | slow_cold, V_OC 0.9 V | schematic, extracted sampler | met |
 | Controller current (controller_current) | 200 nA or less | 81.3 nA, from the cell node less the storage's share | tt, V_OC 1.3 V | schematic, extracted sampler | met |
 | Start-up from a dark cell (startup) | 2 periods or less | 0.934 | slow_cold, V_OC 0.9 V | schematic, extracted sampler | met |
 | V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.932 % with the 58-cell sequencer on the cell (sampler bench, commit c87bafb) | fast_hot, V_OC 1.3 V | extracted, real load | met, small margin |
 | V_M,ref with mismatch (vmref_mismatch) | within 1% | see the CI report | tt, V_OC 1.3 V | extracted, real load | in CI |
-| Held value in the whole circuit (vh_err_pct, ours) | within 1% | -0.850 % (`signoff sim` of commit 0272ac9) | fast_hot, V_OC 1.3 V | schematic, extracted sampler | met |
+| Held value in the whole circuit (vh_err_pct, ours) | within 1% | -0.850 % | fast_hot, V_OC 1.3 V | schematic, extracted sampler | met |
 | Model (model_tt, model_slow_0v9, model_fast_1v3) | within 3% | +0.339 %, +0.651 %, -0.520 % | the three points | model | met |
-| Model against transistors (goals) | within 1% of V_OC | 0.076 points at tt, 0.069 at slow_cold | | model and schematic | met |
+| Model against transistors (goals) | within 1% of V_OC | 0.076 points at tt, 0.069 at slow_cold, 0.063 at fast_hot | | model and schematic | met |
 | Tracking efficiency (stretch) | 98% or more | 95.6 to 96.1 % | all corners | model | not met, gates nothing |
 | Logic bench (logic_failures, logic_checks, logic_reset_unknowns) | 0, 100 or more, 0 | 0, 2,677,096, 0 | RTL and synthesised netlist | Icarus | met |
 | Flow (flow_route_violations, flow_setup_slack, flow_hold_slack) | 0, 0 ns or more | 0, 999.61 ns, 0.123 ns | slow and fast with 5% derate | OpenROAD | met |
 | Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA (CI of commit 4c3d5f3) | fast_hot, V_OC 1.3 V | extracted | met |
 | Detector trips (detector_rise, detector_fall) | 0.60 V +/- 40 mV, 0.575 V or less | 0.584 to 0.614 V, 0.529 V (CI of commit 4c3d5f3) | all corners, 30 samples | schematic | met |
 | Fall after MC (fall_after_mc, ours) | 10 ms or less | 6.25 ms | slow_cold, V_OC 1.3 V | schematic, extracted sampler | met |
-| First held value (first_sample, ours) | within 1% | -0.49 % (`signoff sim` of commit 0272ac9) | fast_hot, V_OC 1.3 V | schematic, extracted sampler | met |
+| First held value (first_sample, ours) | within 1% | -0.491 % | fast_hot, V_OC 1.3 V | schematic, extracted sampler | met |
 | Tracking floor (tracking_floor, ours) | 0.58 V or more | 0.619 V | tt, V_OC 0.9 V | schematic, extracted sampler | met |
-| Run cost (run_cost, ours) | 20 CPU-min or less | 32.5 to 34.5 CPU-min | all points in CI so far | | missed after three attempts |
+| Run cost (run_cost, ours) | 20 CPU-min or less | 32.5 to 43.8 CPU-min (startup 5.6) | all points | | missed after three attempts |
 | Sequencer on transistors (sequencer_*, ours) | 10 and 5 MC clocks, RUN never before P2 | 10, 5, 0 (`signoff sim` of commit 3974ac7) | all corners | schematic | met |
 | Sequencer released on a slow ramp (release_*, ours) | 10, 5, 0 | met at tt and fast_hot, stops at the detector's trip at slow_cold | | schematic | listed |
 | Storage into a dark cell (sw2_reverse, ours) | 1 nA or less | 8.48 nA | fast_hot | schematic | missed after three attempts |
@@ -64,7 +64,8 @@ synchronous one. Its leakage at fast_hot, V_OC 1.3 V, fell from 326 to 266 nA, 1
 than aimed at, because the flip-flops alone leak about 190 nA there and the leakage hardly falls
 with the supply (doc/notes/sequencer-leakage.md). That leakage loads the open cell as it is
 sampled, so V_M,ref at fast_hot keeps under a fifth of its band, and the controller takes 369 nA
-from the cell there (81.3 nA at tt, 45.7 nA at slow_cold, V_OC 0.9 V). Both are listed in
+from the cell there at V_OC 1.3 V and 290 nA at 0.9 V (64.2 to 81.3 nA at tt, 45.7 to 54.4 nA
+at slow_cold). Both are listed in
 signoff/pending.
 
 ## Whole-circuit runs

@@ -95,15 +95,15 @@ and the other blocks are schematics. The CI run is the clean-clone `bash .ci/run
 | Row | Limit | Figure | Where | From | Run |
 |---|---|---|---|---|---|
 | Mean cell voltage, typical (function_tt) | within 3% of 0.7 V_OC | +0.447 % | tt, V_OC 1.1 V | schematic, extracted sampler | CI |
-| Mean cell voltage (mean_cell_voltage) | within 3% | -0.423 to +0.750 % | six points | schematic, extracted sampler | CI; fast_hot 1.3 V from `signoff sim` of commit 0272ac9 |
+| Mean cell voltage (mean_cell_voltage) | within 3% | -0.430 to +0.750 % | six points | schematic, extracted sampler | CI |
 | Controller current (controller_current) | 200 nA or less | 81.3 nA | tt, V_OC 1.3 V | schematic, extracted sampler | CI |
 | Start-up from a dark cell (startup) | 2 periods or less | 0.934 | slow_cold, V_OC 0.9 V | schematic, extracted sampler | CI |
 | V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.932 % | fast_hot, V_OC 1.3 V | extracted, real load | sampler bench, see below |
-| Held value in the whole circuit (vh_err_pct) | within 1% | -0.850 % | fast_hot, V_OC 1.3 V | schematic, extracted sampler | `signoff sim` of commit 0272ac9 |
+| Held value in the whole circuit (vh_err_pct) | within 1% | -0.850 % | fast_hot, V_OC 1.3 V | schematic, extracted sampler | CI |
 | Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA | fast_hot, V_OC 1.3 V | extracted | CI of commit 4c3d5f3 |
 | Detector rising trip (detector_rise) | 0.60 V +/- 40 mV | 0.584 to 0.614 V | all corners, 30 samples | schematic | CI of commit 4c3d5f3 |
 | Detector hysteresis | 40 mV or more | 80.0 mV | all corners, 30 samples | schematic | CI of commit 4c3d5f3 |
-| Model against transistors | within 1% of V_OC | 0.07 points (tt), 0.07 (slow_cold 0.9 V) | three points | model | CI |
+| Model against transistors | within 1% of V_OC | 0.076 (tt), 0.069 (slow_cold, 0.9 V), 0.063 points (fast_hot, 1.3 V) | three points | model | CI |
 | Tracking efficiency (stretch) | 98% or more | 95.6 to 96.1 % | all corners, V_OC 0.9 to 1.3 V | model | CI |
 
 The V_M,ref rows come from the sampler bench, which runs the whole controller on the bench cell
@@ -125,7 +125,8 @@ The controller takes its current from the cell node. The binding figure is at tt
 | tt | 1.3 V | 81.3 nA | 14.6 nA | CI |
 | slow_cold | 0.9 V | 45.7 nA | 9.0 nA | CI |
 | slow_cold | 1.3 V | 54.4 nA | | CI |
-| fast_hot | 1.3 V | 369 nA | 37.2 nA | `signoff sim` of commit 54f2bac |
+| fast_hot | 0.9 V | 290 nA | | CI |
+| fast_hot | 1.3 V | 369 nA | 37.2 nA | CI (comparators from `signoff sim` of commit 54f2bac) |
 
 At tt the window string (about 20 nA at 1.3 V), the detector with its divider (about 23 nA)
 and the comparators take most of it. At fast_hot the sequencer's standard cells leak 266 nA, most
@@ -168,8 +169,8 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 is an estimate. The sample carries the kT/C noise of the hold, sqrt(kT / C) = 10.2 uV at 27 C on
 40 pF and 11.4 uV at 70 C on 36 pF (cap_bcs), 0.0015 % of V_M,ref. The comparators' input noise
 comes from a .noise analysis of CMP_H at its balance point (benches/wcmp_noise.spice), integrated
-from 1 Hz to 10 kHz, which covers its 10 to 70 us delay: 97.6 uV rms at tt, V_OC 1.1 V
-(`signoff sim` of commit 95aa1f6). Both are two orders of magnitude under the 23 mV window and
+from 1 Hz to 10 kHz, which covers its 10 to 70 us delay: 97.6 uV rms at tt, 112 uV at
+slow_cold and 74.9 uV at fast_hot (`signoff sim` of commit 02076b0). Both are two orders of magnitude under the 23 mV window and
 under the comparators' offsets, so they widen the window edges by well under 0.1% of V_OC.
 
 ## Open items
@@ -179,7 +180,7 @@ list with its reasons.
 
 | Item | Best figure | Limit |
 |---|---|---|
-| run_cost (whole-circuit run on one thread) | 28.9 to 40.5 CPU-min | 20 |
+| run_cost (whole-circuit run on one thread) | 32.5 to 43.8 CPU-min | 20 |
 | sw2_reverse (storage into a dark cell) | 8.48 nA at fast_hot | 1 nA |
 | lights_off (storage into the controller, light off as MC starts) | 6.75 nA at fast_hot | 1 nA |
 | V_M,ref margin at fast_hot, V_OC 1.3 V | -0.85 to -0.93 % | a quarter of the 1% band aimed at |
