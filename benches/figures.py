@@ -1,5 +1,6 @@
 """Figures of the whole-circuit runs, from waveforms on a non-uniform time grid."""
 
+import resource
 import sys
 
 import numpy as np
@@ -113,3 +114,12 @@ def print_figures(measure, *args):
     for name, value in values:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def command_cpu_min():
+    """CPU time of this command and every process it has waited for, in minutes."""
+    cpu = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        cpu += usage.ru_utime + usage.ru_stime
+    return cpu / 60

@@ -7,7 +7,6 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -197,11 +196,7 @@ def main(argv):
         print(f"vh_err_pct = {100 * (held / (magvoc.SHARE_RATIO * voc) - 1):.6g}")
     print(f"track_eff_pct = {magvoc.tracking_efficiency_pct(magvoc.Model(p, seed)):.6g}")
 
-    cpu = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        cpu += usage.ru_utime + usage.ru_stime
-    print(f"cpu_min = {cpu / 60:.3f}")
+    print(f"cpu_min = {figures.command_cpu_min():.3f}")
     return 0
 
 

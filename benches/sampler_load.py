@@ -4,7 +4,6 @@ Run by signoff as a command bench: python3 benches/sampler_load.py
 """
 
 import os
-import resource
 import sys
 import time as wallclock
 from pathlib import Path
@@ -367,11 +366,7 @@ def main(argv):
     print(f"run ended: {result.ended}; {wallclock.time() - started:.0f} s of wall time")
 
     # the whole command: flattening, every segment and this script
-    cpu = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        cpu += usage.ru_utime + usage.ru_stime
-    print(f"cpu_min = {cpu / 60:.3f}")
+    print(f"cpu_min = {figures.command_cpu_min():.3f}")
     print(f"restarts = {result.restarts}")
     print(f"points = {result.points}")
     if result.ended not in ("end", "figures complete"):

@@ -612,3 +612,9 @@ class SegmentPlan(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def test_command_cpu_time_counts_up():
+    first = figures.command_cpu_min()
+    sum(range(2_000_000))
+    assert 0 <= first < figures.command_cpu_min()

@@ -146,7 +146,11 @@ make plots RUN=.. # the datasheet's curves from the last whole signoff run
 make crossings    # block benches at the corner crossings, outside CI (doc/crossings.md)
 ```
 
-CI TIME PLACEHOLDER
+A clean clone of commit 0a99215 with an empty HOME (`bash .ci/run` with CI=true) was started on
+8 cores. Its eight whole-circuit runs took 32.5 to 43.8 CPU-min each on one thread, the startup
+run 5.6 and the nine model runs 2.1 to 2.5. The 66 runs of the real-load sampler bench, now with
+the sequencer's cells on the cell, take 4.5 to 5.4 CPU-min each, about 330 CPU-min in all, and
+are the largest part of the time. CI RESULT PLACEHOLDER
 
 `make crossings` ran on commit 30460d3 (62 CPU-min, 8 jobs; doc/crossings.md): 66 of 78 rows
 met. The misses are sw2_reverse at fast_hot_low and fast_hot_wcs (listed), and the slow-ramp
