@@ -211,7 +211,8 @@ this commit.
        only (doc/notes/sequencer-leakage.md); the system bench prints vh_err_pct after every
        sample
      - sampler bench: -0.932 % at fast_hot, V_OC 1.3 V with the 58-cell sequencer (commit
-       c87bafb); whole circuit with the 42-cell one: vh_err_pct -0.850 % at fast_hot, V_OC
+       c87bafb) and -0.816 % with the 42-cell one, vmref_mismatch -0.392 % at worst (CI run of
+       commit 0a99215); whole circuit with the 42-cell one: vh_err_pct -0.850 % at fast_hot, V_OC
        1.3 V (``signoff sim`` of commit 0272ac9), -0.03 to -0.35 % at tt and slow_cold (CI run of
        commit 0a99215); the margin and the controller's 369 nA at fast_hot are listed
        (vmref_margin_fast_hot, controller_current_fast_hot)

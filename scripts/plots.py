@@ -90,8 +90,9 @@ def cell_voltage(spec, out, label):
     vh = rows[:, names.index("v(xdut.vh)")]
     p1 = rows[:, names.index("v(xdut.p1)")]
     vdd = rows[:, names.index("v(vdd)")]
+    # P1 means nothing until the supply can hold a logic level
     high = (p1 > 0.5 * vdd).astype(int)
-    falls = time[1:][np.diff(high) < 0]
+    falls = time[1:][(np.diff(high) < 0) & (vdd[1:] > 0.5)]
     if falls.size == 0:
         raise RunError(f"{wave_file}: no sample")
     start, end = falls[0] - 20e-3, falls[0] + 0.66

@@ -98,7 +98,8 @@ and the other blocks are schematics. The CI run is the clean-clone `bash .ci/run
 | Mean cell voltage (mean_cell_voltage) | within 3% | -0.430 to +0.750 % | six points | schematic, extracted sampler | CI |
 | Controller current (controller_current) | 200 nA or less | 81.3 nA | tt, V_OC 1.3 V | schematic, extracted sampler | CI |
 | Start-up from a dark cell (startup) | 2 periods or less | 0.934 | slow_cold, V_OC 0.9 V | schematic, extracted sampler | CI |
-| V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.932 % | fast_hot, V_OC 1.3 V | extracted, real load | sampler bench, see below |
+| V_M,ref accuracy (vmref_accuracy) | within 1% of 0.6895 V_OC | -0.816 % | fast_hot, V_OC 1.3 V | extracted, real load | CI |
+| V_M,ref with mismatch (vmref_mismatch) | within 1% | -0.392 % | tt, V_OC 1.3 V, 30 samples | extracted, real load | CI (57 of 60 samples read when this was written) |
 | Held value in the whole circuit (vh_err_pct) | within 1% | -0.850 % | fast_hot, V_OC 1.3 V | schematic, extracted sampler | CI |
 | Hold-node leakage (hold_leakage) | 150 fA or less | 68.2 fA | fast_hot, V_OC 1.3 V | extracted | CI of commit 4c3d5f3 |
 | Detector rising trip (detector_rise) | 0.60 V +/- 40 mV | 0.584 to 0.614 V | all corners, 30 samples | schematic | CI of commit 4c3d5f3 |
@@ -107,9 +108,9 @@ and the other blocks are schematics. The CI run is the clean-clone `bash .ci/run
 | Tracking efficiency (stretch) | 98% or more | 95.6 to 96.1 % | all corners, V_OC 0.9 to 1.3 V | model | CI |
 
 The V_M,ref rows come from the sampler bench, which runs the whole controller on the bench cell
-with the synthesised sequencer's cells on the cell as the load. With the 58-cell sequencer it
-gave -0.932 % at fast_hot, V_OC 1.3 V; with the 42-cell sequencer of this design the whole
-circuit holds -0.850 % there after its five-clock samples, and -0.49 % after the ten-clock first
+with the synthesised sequencer's cells on the cell as the load. It gives -0.816 % at fast_hot,
+V_OC 1.3 V (-0.932 % with the earlier 58-cell sequencer), and the whole circuit holds -0.850 %
+there after its five-clock samples, and -0.49 % after the ten-clock first
 sample. At tt and slow_cold the error is under 0.38 % at every point. The margin at fast_hot is
 small because the logic's leakage (266 nA there) loads the open cell. The rest of the datasheet's
 open items are listed at the end.
@@ -183,7 +184,7 @@ list with its reasons.
 | run_cost (whole-circuit run on one thread) | 32.5 to 43.8 CPU-min | 20 |
 | sw2_reverse (storage into a dark cell) | 8.48 nA at fast_hot | 1 nA |
 | lights_off (storage into the controller, light off as MC starts) | 6.75 nA at fast_hot | 1 nA |
-| V_M,ref margin at fast_hot, V_OC 1.3 V | -0.85 to -0.93 % | a quarter of the 1% band aimed at |
+| V_M,ref margin at fast_hot, V_OC 1.3 V | -0.816 % (sampler bench), -0.850 % (whole circuit) | a quarter of the 1% band aimed at |
 | controller current at fast_hot, V_OC 1.3 V | 369 nA | 200 nA aimed at (the limit binds at tt) |
 | release_* (sequencer released on a slow ramp) | stops at the detector's trip at slow_cold | 10, 5, 0 |
 | VH drift in the whole circuit against sampler_leak at tt and slow_cold | -9.1 to -16.0 fA against under 1.1 fA | within a factor of two |

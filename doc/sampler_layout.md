@@ -79,7 +79,8 @@ included.
 | Row | Limit | Extracted layout | Where | Run |
 |---|---|---|---|---|
 | vmref_accuracy | within 1% | -0.034 to -0.932 % | worst at fast_hot, V_OC 1.3 V | `signoff run signoff/sampler.toml`, commit c87bafb, 58-cell sequencer |
-| vmref_mismatch | within 1% | -0.366 to -0.389 % in samples 1 to 3 | tt, V_OC 1.3 V | `signoff sim`, commit c87bafb; all 60 samples run in CI |
+| vmref_accuracy | within 1% | -0.033 to -0.816 % | worst at fast_hot, V_OC 1.3 V | CI run of commit 0a99215, signoff/magvoc.toml, 42-cell sequencer |
+| vmref_mismatch | within 1% | -0.392 % at worst | tt, V_OC 1.3 V | CI run of commit 0a99215, 57 of 60 samples read |
 | hold_leakage | 150 fA or less | 68.2 fA | worst at fast_hot, V_OC 1.3 V | CI run of commit 4c3d5f3 |
 
 hold_leakage is a DC figure, so the extracted capacitances leave it where the schematic had it.
