@@ -151,10 +151,10 @@ The pictures are drawn by `make plots RUN="..."` from the runs of a whole `signo
 ## Light level
 
 Five open-load clocks (100 ms) settle the cell only while its photocurrent can lift 1 uF from
-0.7 V_OC to V_OC with time to spare. The model at tt, V_OC 1.1 V (model bench parameters of a
-`signoff sim` of commit f2cc44f) keeps the mean cell voltage within 3% down to about 7 uA of
-short-circuit current (-0.65 % at 7 uA) and misses at 5 uA (-8.0 %), where each low sample
-starts the next window lower. A longer or adaptive open-load window is what extends the range.
+0.7 V_OC to V_OC with time to spare. The model at tt, V_OC 1.1 V, on the model bench's
+parameters from the CI run of commit 0a99215 (doc/photocurrent.png), keeps the mean cell voltage
+within 3% down to about 7 uA of short-circuit current (-0.64 % at 7 uA) and misses at 5 uA
+(-7.9 %), where each low sample starts the next window lower. A longer or adaptive open-load window is what extends the range.
 
 ## Tracking efficiency
 
