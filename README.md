@@ -150,7 +150,11 @@ A clean clone of commit 0a99215 with an empty HOME (`bash .ci/run` with CI=true)
 8 cores. Its eight whole-circuit runs took 32.5 to 43.8 CPU-min each on one thread, the startup
 run 5.6 and the nine model runs 2.1 to 2.5. The 66 runs of the real-load sampler bench, now with
 the sequencer's cells on the cell, took 4.5 to 5.5 CPU-min each, 303 CPU-min for the first 63,
-and are the largest part of the time. CI RESULT PLACEHOLDER
+and are the largest part of the time. At 18:28, 79 minutes in, it had finished every whole-circuit, model and
+sampler run and was running the block benches. Its verdicts and total time were not in hand when
+this commit was made. From the CPU time it is expected to take about 100 minutes, over the 80
+aimed at and inside CI's limit of 120. The previous complete clean-clone run, of commit 4c3d5f3,
+took 72 minutes.
 
 `make crossings` ran on commit 30460d3 (62 CPU-min, 8 jobs; doc/crossings.md): 66 of 78 rows
 met. The misses are sw2_reverse at fast_hot_low and fast_hot_wcs (listed), and the slow-ramp
