@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import magvoc_model as magvoc  # noqa: E402
 
-POINT = re.compile(r"^(?P<corner>[a-z_]+?)_vdd_(?P<vdd>[0-9.]+)(?:_(?P<sample>.+))?$")
+POINT = re.compile(r"^(?P<corner>[a-z]+(?:_[a-z]+)*?)(?:_vdd_(?P<vdd>[0-9.]+))?"
+                   r"(?:_sample_(?P<sample>[0-9]+))?$")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -52,7 +53,8 @@ def points(spec, bench):
     for run in sorted(folder.iterdir()):
         match = POINT.match(run.name)
         if match and run.is_dir():
-            runs.append((match["corner"], float(match["vdd"]), match["sample"], run))
+            vdd = float(match["vdd"]) if match["vdd"] else float("nan")
+            runs.append((match["corner"], vdd, match["sample"], run))
     if not runs:
         raise RunError(f"bench {bench}: no run folders under {folder}")
     return runs
